@@ -1,0 +1,320 @@
+"""Ladder synthesis: from H(s) to the cell and capacitor sizes of the filter.
+
+We realise H(s) as an orthonormal ladder in observability-normal form, keep
+the input on x2 and x4 only, refit the eight coefficients to the impulse
+response of H(s), and size each Delta-gm cell and node capacitor so that
+G = coefficient * k * Cn. Run as `python3 -m aal.synth` from the project
+root; it writes tables/ladder.csv and cells/ladder_sizes.spice.
+"""
+
+import argparse
+import csv
+import math
+import os
+
+import numpy as np
+from scipy import linalg, optimize, signal
+
+from aal import hs
+
+# design point
+FC_DESIGN_HZ = 28.5          # centred in the RC spread of the corners
+# differential node capacitance, gates included; x6 carries the output load and
+# the two largest cells, so it gets more to keep its MIM share over one half
+CN_F = [6e-12, 6e-12, 6e-12, 6e-12, 6e-12, 8e-12]
+LOAD_F = 1e-12               # bench load per output side on x6
+CMFB_F = 0.93e-12            # cmfb lead capacitor and sense gate per side
+WIRE_F = 0.03e-12            # wire-load estimate per side
+VDS_30 = 0.025               # VTUNE on the 30 Hz range
+SEGMENT_LIMIT_UM = 20.0
+L_UM = 140.0
+
+# pfet_01v8_lvt width bins for 8 um <= L <= 20.2 um, and the part of each that we
+# draw in; A and C of a cell share one. At ff the kit refuses 0.545 to 0.55 um.
+BINS_UM = [(0.42, 0.55), (0.55, 1.0), (1.0, 3.0)]
+USABLE_UM = [(0.42, 0.54), (0.56, 0.99), (1.01, 2.99)]
+GRID_UM = 0.005
+
+# replica: its servo sets gm_rep = 1 / (N R1) with N = 40 on the 30 Hz range;
+# R1 is four res_high_po_0p35 units of l = 2510 um, 10.05 Mohm at tt
+REPLICA_N_30 = 40
+R1_OHM = 10.05e6
+
+NAMES = ["alpha1", "alpha2", "alpha3", "alpha4", "alpha5", "d", "b2", "b4"]
+
+# impulse response grid in normalised time
+T_END = 40.0
+T_STEPS = 4001
+
+
+def ladder(theta):
+    """State-space matrices of the sparse ladder for the eight coefficients."""
+    alpha = theta[:5]
+    d, b2, b4 = theta[5:]
+    a = np.zeros((6, 6))
+    for k in range(5):
+        a[k + 1, k] = alpha[k]
+        a[k, k + 1] = -alpha[k]
+    a[5, 5] = -d
+    b = np.zeros(6)
+    b[1], b[3] = b2, b4
+    c = np.zeros(6)
+    c[5] = 1.0
+    return a, b, c
+
+
+def impulse(a, b, c, t):
+    """c exp(A t) b on the grid t, by eigen-decomposition."""
+    values, vectors = np.linalg.eig(a)
+    left = c @ vectors
+    right = np.linalg.solve(vectors, b)
+    return np.real((left * right) @ np.exp(np.outer(values, t)))
+
+
+def target_response(t):
+    _, h = signal.impulse((hs.NUM, hs.DEN), T=t)
+    return h
+
+
+def orthonormal_ladder():
+    """Full orthonormal ladder of H(s): tridiagonal A, output on x6, input everywhere."""
+    a, b, c, _ = signal.tf2ss(hs.NUM, hs.DEN)
+    c = c.ravel()
+    b = b.ravel()
+
+    # observability Gramian to identity
+    gram = linalg.solve_continuous_lyapunov(a.T, -np.outer(c, c))
+    root = linalg.cholesky(gram)
+    a = root @ a @ np.linalg.inv(root)
+    b = root @ b
+    c = c @ np.linalg.inv(root)
+
+    # Lanczos on the skew part, starting from the output direction
+    skew = (a - a.T) / 2
+    basis = np.zeros((6, 6))
+    basis[:, 0] = c / np.linalg.norm(c)
+    for k in range(1, 6):
+        v = skew @ basis[:, k - 1]
+        v -= basis[:, :k] @ (basis[:, :k].T @ v)
+        basis[:, k] = v / np.linalg.norm(v)
+    # x6 is the output state, so reverse the order
+    basis = basis[:, ::-1]
+    a = basis.T @ a @ basis
+    b = basis.T @ b
+    c = c @ basis
+
+    # signs so that every coupling is positive below the diagonal
+    signs = np.ones(6)
+    for k in range(5):
+        if a[k + 1, k] * signs[k] * signs[k + 1] < 0:
+            signs[k + 1] = -signs[k + 1]
+    flip = np.diag(signs)
+    a = flip @ a @ flip
+    b = flip @ b
+    c = c @ flip
+    gain = c[5]
+    return a, b * gain, c / gain
+
+
+def l2_error(theta, t, h):
+    """Normalised L2 error of the ladder against H(s) at the best gain."""
+    y = impulse(*ladder(theta), t)
+    gain = float(y @ h) / float(h @ h)
+    return float(np.linalg.norm(y - gain * h) / np.linalg.norm(gain * h))
+
+
+def peak(theta):
+    a, b, c = ladder(theta)
+    w = np.logspace(-1, 1.5, 20001)
+    s = 1j * w
+    response = np.array([c @ np.linalg.solve(x * np.eye(6) - a, b) for x in s])
+    i = int(np.argmax(np.abs(response)))
+    return float(w[i]), float(np.abs(response[i]))
+
+
+def fit_sparse():
+    """Sparse ladder (input on x2 and x4), normalised to a peak at W_PEAK and 0 dB."""
+    t = np.linspace(0.0, T_END, T_STEPS)
+    h = target_response(t)
+    a, b, _ = orthonormal_ladder()
+    start = np.array([a[k + 1, k] for k in range(5)] + [-a[5, 5], b[1], b[3]])
+
+    result = optimize.minimize(l2_error, start, args=(t, h), method="Nelder-Mead",
+                               options={"maxiter": 20000, "maxfev": 20000,
+                                        "xatol": 1e-7, "fatol": 1e-10})
+    theta = result.x
+    error = l2_error(theta, t, h)
+
+    # time scale to the peak of H(s), input scale to 0 dB there
+    w_peak, _ = peak(theta)
+    theta = theta * (hs.W_PEAK / w_peak)
+    _, magnitude = peak(theta)
+    theta[6:] /= magnitude
+
+    # input signs so that the output is +H(s), not its negative
+    t_check = np.linspace(0.0, T_END, T_STEPS)
+    if impulse(*ladder(theta), t_check) @ target_response(t_check) < 0:
+        theta[6:] = -theta[6:]
+    return theta, error, start
+
+
+def gm_table(path, temp=27, vds=VDS_30, vgo=0.2):
+    widths, gms = [], []
+    with open(path) as handle:
+        rows = csv.DictReader(line for line in handle if not line.startswith("#"))
+        for row in rows:
+            if (float(row["temp_c"]) == temp and float(row["vds_v"]) == vds
+                    and float(row["vgo_v"]) == vgo):
+                widths.append(float(row["w_um"]))
+                gms.append(float(row["gm_s"]))
+    order = np.argsort(widths)
+    return np.array(widths)[order], np.array(gms)[order]
+
+
+def cap_table(path):
+    widths, caps = [], []
+    with open(path) as handle:
+        rows = csv.DictReader(line for line in handle if not line.startswith("#"))
+        for row in rows:
+            widths.append(float(row["w_um"]))
+            caps.append(float(row["cgate_f"]))
+    return np.array(widths), np.array(caps)
+
+
+def in_bin(w, widths, values):
+    """Table value at width w, interpolated between points of w's own model bin."""
+    low, high = next(b for b in BINS_UM if b[0] <= w <= b[1])
+    keep = (widths >= low) & (widths <= high)
+    return float(np.interp(w, widths[keep], values[keep]))
+
+
+def cell_g(wa, wc, gm_widths, gm_values):
+    """G per output side from the table: (gm_A - gm_C) / 2."""
+    return (in_bin(wa, gm_widths, gm_values) - in_bin(wc, gm_widths, gm_values)) / 2
+
+
+def on_grid(wa, wc, g_target, g, low, top):
+    """The pair on the drawing grid next to (wa, wc) with the closest G."""
+    best = None
+    for i in range(-4, 5):
+        for j in range(-4, 5):
+            c = round(wc / GRID_UM + i) * GRID_UM
+            a = round(wa / GRID_UM + j) * GRID_UM
+            if c < low or a > top or a > 2 * c + 1e-9 or a <= c:
+                continue
+            error = abs(g(a, c) / g_target - 1)
+            if best is None or error < best[0] - 1e-4:
+                best = (error, a, c)
+    return best[1], best[2]
+
+
+def size_cell(g_target, gm_widths, gm_values):
+    """Widths of C and A in one bin, with the largest delta up to 1."""
+    def g(wa, wc):
+        return cell_g(wa, wc, gm_widths, gm_values)
+
+    for low, top in USABLE_UM:
+        wc = low
+        if g(min(top, 2 * wc), wc) >= g_target:
+            wa = optimize.brentq(lambda w: g(w, wc) - g_target, wc, min(top, 2 * wc))
+        elif 2 * wc <= top and g(top, top / 2) >= g_target:
+            # delta capped at 1: grow both together
+            wc = optimize.brentq(lambda w: g(2 * w, w) - g_target, wc, top / 2)
+            wa = 2 * wc
+        else:
+            continue
+        return on_grid(wa, wc, g_target, g, low, top)
+    raise ValueError(f"no bin fits G = {g_target:.3e}")
+
+
+def cells_of(theta):
+    """Every cell: name, coefficient, the node it reads and the node it writes."""
+    alpha = theta[:5]
+    cells = []
+    for k in range(5):
+        cells.append((f"alpha{k + 1}f", alpha[k], f"x{k + 1}", f"x{k + 2}", +1))
+        cells.append((f"alpha{k + 1}b", alpha[k], f"x{k + 2}", f"x{k + 1}", -1))
+    cells.append(("d", theta[5], "x6", "x6", -1))
+    cells.append(("b2", abs(theta[6]), "in", "x2", int(np.sign(theta[6]))))
+    cells.append(("b4", abs(theta[7]), "in", "x4", int(np.sign(theta[7]))))
+    return cells
+
+
+def size_filter(theta, tables, fc=FC_DESIGN_HZ, cn=CN_F):
+    """Cell widths and node capacitors; a cell's G follows the node it writes."""
+    gm_widths, gm_values = gm_table(os.path.join(tables, "triode_lvt_tt.csv"))
+    cap_widths, cap_values = cap_table(os.path.join(tables, "gate_cap_lvt_tt.csv"))
+    k = 2 * math.pi * fc / hs.W_PEAK
+
+    sized = []
+    for name, coefficient, reads, writes, sign in cells_of(theta):
+        g_target = coefficient * k * cn[int(writes[1]) - 1]
+        wa, wc = size_cell(g_target, gm_widths, gm_values)
+        g = cell_g(wa, wc, gm_widths, gm_values)
+        gate = float(np.interp(wa, cap_widths, cap_values) + np.interp(wc, cap_widths, cap_values))
+        sized.append(dict(name=name, coefficient=coefficient, reads=reads, writes=writes,
+                          sign=sign, g_target=g_target, g=g, wa=wa, wc=wc,
+                          delta=wa / wc - 1, gate_per_side=gate))
+
+    g_replica = 1 / (REPLICA_N_30 * R1_OHM)
+    wa, wc = size_cell(g_replica, gm_widths, gm_values)
+    sized.append(dict(name="replica", coefficient=0.0, reads="ibias", writes="servo", sign=+1,
+                      g_target=g_replica, g=cell_g(wa, wc, gm_widths, gm_values), wa=wa, wc=wc,
+                      delta=wa / wc - 1, gate_per_side=0.0))
+
+    nodes = []
+    for n in range(1, 7):
+        node = f"x{n}"
+        gate = sum(c["gate_per_side"] for c in sized if c["reads"] == node)
+        load = CMFB_F + WIRE_F + (LOAD_F if n == 6 else 0.0)
+        mim = cn[n - 1] - (gate + load) / 2
+        side = math.sqrt(mim / 2e-15)
+        side = round(side / GRID_UM) * GRID_UM
+        nodes.append(dict(node=node, cn=cn[n - 1], gate_per_side=gate, load_per_side=load,
+                          mim=mim, mim_side_um=side, gate_share=(gate + load) / 2 / cn[n - 1]))
+    return k, sized, nodes
+
+
+def write_outputs(theta, error, k, sized, nodes, table_path, spice_path):
+    with open(table_path, "w") as handle:
+        handle.write("# generated by aal/synth.py from H(s) and tables/; do not edit\n")
+        handle.write(f"# sparse ladder L2 error {100 * error:.2f} %, peak at {hs.W_PEAK} rad/s, "
+                     f"k = {k:.2f} 1/s for {FC_DESIGN_HZ} Hz\n")
+        handle.write("kind,name,coefficient,reads,writes,sign,g_na_per_v,g_target_na_per_v,"
+                     "wa_um,wc_um,delta,gate_per_side_pf,cn_pf,mim_pf,mim_side_um,gate_share,"
+                     "other_per_side_pf\n")
+        for c in sized:
+            handle.write(f"cell,{c['name']},{c['coefficient']:.4f},{c['reads']},{c['writes']},"
+                         f"{c['sign']:+d},{c['g'] * 1e9:.4f},{c['g_target'] * 1e9:.4f},"
+                         f"{c['wa']:.3f},{c['wc']:.3f},{c['delta']:.4f},"
+                         f"{c['gate_per_side'] * 1e12:.4f},,,,,\n")
+        for n in nodes:
+            handle.write(f"node,{n['node']},,,,,,,,,,{n['gate_per_side'] * 1e12:.4f},"
+                         f"{n['cn'] * 1e12:.4f},{n['mim'] * 1e12:.4f},{n['mim_side_um']:.2f},"
+                         f"{n['gate_share']:.4f},{n['load_per_side'] * 1e12:.4f}\n")
+
+    with open(spice_path, "w") as handle:
+        handle.write("* generated by aal/synth.py from H(s) and tables/; do not edit\n")
+        handle.write("* Delta-gm input widths (um) and node capacitor sides (um)\n")
+        for c in sized:
+            handle.write(f".param wa_{c['name']}={c['wa']:.3f} wc_{c['name']}={c['wc']:.3f}\n")
+        for n in nodes:
+            handle.write(f".param mim_{n['node']}={n['mim_side_um']:.2f}\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--tables", default="tables")
+    parser.add_argument("--table-out", default="tables/ladder.csv")
+    parser.add_argument("--spice-out", default="cells/ladder_sizes.spice")
+    args = parser.parse_args()
+
+    theta, error, _ = fit_sparse()
+    k, sized, nodes = size_filter(theta, args.tables)
+    write_outputs(theta, error, k, sized, nodes, args.table_out, args.spice_out)
+    print(f"L2 error of the sparse ladder: {100 * error:.2f} %")
+    print(" ".join(f"{n}={v:.3f}" for n, v in zip(NAMES, theta)))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,16 @@
+* testbench fixture: filter with source impedances and output loads
+.include cells/aalwaveletfilter.spice
+
+xdut inp inn outp outn vcm ibias range vdd 0 aalwaveletfilter
+
+* reference current from a source at vdd
+iref vdd ibias dc 10n
+rref vdd ibias 10g
+
+* input source impedance, 100 kohm per side from srcp and srcn
+rsrcp srcp inp 100k
+rsrcn srcn inn 100k
+
+* next-stage load
+cloadp outp 0 1p
+cloadn outn 0 1p

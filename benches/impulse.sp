@@ -1,0 +1,24 @@
+aalwaveletfilter impulse response on both ranges
+.include benches/fixture.spice
+
+* a short input pulse stands in for the impulse; the fit replays its exact shape
+.param range_sel=0 pulse_at=5m pulse_width=1m pulse_amplitude=0.1
+vdd vdd 0 {vdd}
+vrange range 0 dc {range_sel * vdd}
+vsig sig 0 pwl(0 0 {pulse_at} 0 {pulse_at + 10u} {pulse_amplitude}
++ {pulse_at + 10u + pulse_width} {pulse_amplitude} {pulse_at + 20u + pulse_width} 0)
+bsrcp srcp 0 v = v(vcm) + v(sig) / 2
+bsrcn srcn 0 v = v(vcm) - v(sig) / 2
+
+.control
+tran 20u 125m 0 20u
+wrdata impulse_30.txt v(inp)-v(inn) v(outp)-v(outn)
+
+alterparam range_sel=1
+alterparam pulse_at=1.25m
+alterparam pulse_width=0.25m
+reset
+tran 5u 32m 0 5u
+wrdata impulse_120.txt v(inp)-v(inn) v(outp)-v(outn)
+.endc
+.end

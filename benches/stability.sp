@@ -1,0 +1,147 @@
+aalwaveletfilter stability: cmfb loops, VTUNE servo and drain regulation
+.include cells/aalwaveletfilter.spice
+
+* the core with each cmfb output apart from its sink line, so that a probe
+* can sit in the break
+.param ibias_step=0 vin_step=0
+vdd vdd 0 {vdd}
+iref vdd ibias dc 10n pwl(0 10n 5m 10n 5.01m {10n + ibias_step})
+rref vdd ibias 10g
+vrsel rsel 0 dc 0 pwl(0 0 1 0)
+brange range 0 v = v(vdd) * v(rsel)
+vsig sig 0 dc 0 pwl(0 0 2m 0 2.1m {vin_step})
+bsrcp srcp 0 v = v(vcm) + v(sig) / 2
+bsrcn srcn 0 v = v(vcm) - v(sig) / 2
+rsrcp srcp inp 100k
+rsrcn srcn inn 100k
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+xcore inp inn outp outn vcm ibias range cmfb1 cmfb2 cmfb3 cmfb4 cmfb5 cmfb6
++ sink1 sink2 sink3 sink4 sink5 sink6 vdd 0 filter_core
+
+* Tian probes: a voltage source in each break and a current into its sink side
+vprobe1 sink1 cmfb1 dc 0 ac 0
+vprobe2 sink2 cmfb2 dc 0 ac 0
+vprobe3 sink3 cmfb3 dc 0 ac 0
+vprobe4 sink4 cmfb4 dc 0 ac 0
+vprobe5 sink5 cmfb5 dc 0 ac 0
+vprobe6 sink6 cmfb6 dc 0 ac 0
+iprobe1 0 sink1 dc 0 ac 0
+iprobe2 0 sink2 dc 0 ac 0
+iprobe3 0 sink3 dc 0 ac 0
+iprobe4 0 sink4 dc 0 ac 0
+iprobe5 0 sink5 dc 0 ac 0
+iprobe6 0 sink6 dc 0 ac 0
+
+.control
+* cmfb loops, phase margin at the last unity crossing of the loop gain
+set cmfb_worst = 360
+foreach r 0 1
+  alter vrsel dc = $r
+  foreach k 1 2 3 4 5 6
+    alter vprobe$k acmag = 1
+    ac dec 20 0.1 1meg
+    set vplot = $curplot
+    alter vprobe$k acmag = 0
+    alter iprobe$k acmag = 1
+    ac dec 20 0.1 1meg
+    alter iprobe$k acmag = 0
+    let tv = -{$vplot}.v(cmfb$k) / {$vplot}.v(sink$k)
+    let ti = i(vprobe$k) / (1 - i(vprobe$k))
+    let loop = (tv * ti - 1) / (tv + ti + 2)
+    let loop_db = db(loop)
+    let loop_deg = 180 / pi * cph(loop)
+    meas ac crossing when loop_db=0 fall=last
+    meas ac phase find loop_deg at=crossing
+    let margin = 180 + phase - 360 * floor((phase + 180) / 360 + 0.5)
+    echo "cmfb_pm_node{$k}_range{$r} = $&margin"
+    if margin lt $cmfb_worst
+      set cmfb_worst = "$&margin"
+    end
+  end
+end
+echo "cmfb_pm_deg = $cmfb_worst"
+
+* VTUNE servo: a 10 % step of ibias at 5 ms on each range. VTUNE is meant not to
+* follow ibias, so its excursion past the final value is read in % of that value
+set servo_worst = 0
+alterparam ibias_step=1n
+reset
+foreach r 0 1
+  alter @vrsel[pwl] = [ 0 $r 1 $r ]
+  tran 20u 30m 0 20u
+  let vt = v(vdd) - v(xcore.vtune_sel)
+  meas tran vt_before avg vt from=4m to=5m
+  meas tran vt_final avg vt from=28m to=30m
+  meas tran vt_high max vt from=5m to=30m
+  meas tran vt_low min vt from=5m to=30m
+  if vt_before lt vt_final
+    let excursion = 100 * (vt_high - vt_final) / vt_final
+  else
+    let excursion = 100 * (vt_final - vt_low) / vt_final
+  end
+  echo "servo_ibias_step_pct_range$r = $&excursion"
+  if excursion gt $servo_worst
+    set servo_worst = "$&excursion"
+  end
+end
+alterparam ibias_step=0
+reset
+
+* VTUNE servo: range up at 5 ms and down at 45 ms, overshoot in % of each step
+alter @vrsel[pwl] = [ 0 0 5m 0 5.01m 1 45m 1 45.01m 0 ]
+tran 20u 85m 0 20u
+let vt = v(vdd) - v(xcore.vtune_sel)
+meas tran vt_30 avg vt from=4m to=5m
+meas tran vt_120 avg vt from=43m to=45m
+meas tran vt_back avg vt from=83m to=85m
+meas tran vt_high max vt from=5m to=45m
+meas tran vt_low min vt from=45m to=85m
+let overshoot_up = 100 * (vt_high - vt_120) / (vt_120 - vt_30)
+let overshoot_down = 100 * (vt_back - vt_low) / (vt_120 - vt_back)
+echo "servo_range_up_pct = $&overshoot_up"
+echo "servo_range_down_pct = $&overshoot_down"
+foreach overshoot overshoot_up overshoot_down
+  if $overshoot gt $servo_worst
+    let worst = $overshoot
+    set servo_worst = "$&worst"
+  end
+end
+echo "servo_overshoot_pct = $servo_worst"
+
+* drain regulation: a 20 mV input step with 100 us edges, so that gate-drain
+* feedthrough does not swamp the loop's own response. The drains of the input
+* cells see the step; the overshoot is the largest swing past the final value
+* after the main excursion, in % of that excursion
+set regulation_worst = 0
+alterparam vin_step=0.02
+reset
+foreach r 0 1
+  alter @vrsel[pwl] = [ 0 $r 1 $r ]
+  tran 5u 6m 0 5u
+  foreach cell b2 b4
+    foreach side p n
+      meas tran drain_final avg v(xcore.x{$cell}.{$side}) from=5.8m to=6m
+      let deviation = v(xcore.x{$cell}.{$side}) - drain_final
+      let size = abs(deviation) * (time ge 2m)
+      let peak = vecmax(size)
+      let at_peak = size ge 0.999 * peak
+      let peak_time = vecmax(time * at_peak)
+      let peak_value = mean(deviation * at_peak) / mean(at_peak)
+      let after = time gt peak_time
+      if peak_value lt 0
+        let overshoot = 100 * vecmax(deviation * after) / peak
+      else
+        let overshoot = 100 * vecmax(-1 * deviation * after) / peak
+      end
+      echo "regulation_overshoot_range{$r}_{$cell}{$side} = $&overshoot"
+      if overshoot gt $regulation_worst
+        set regulation_worst = "$&overshoot"
+      end
+    end
+  end
+end
+echo "regulation_overshoot_pct = $regulation_worst"
+.endc
+.end

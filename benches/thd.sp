@@ -1,0 +1,19 @@
+aalwaveletfilter distortion at 30 Hz on the 30 Hz range
+.include benches/fixture.spice
+
+.param vin_pp=0.1
+vdd vdd 0 {vdd}
+vrange range 0 dc 0
+vsig sig 0 sin(0 {vin_pp / 2} 30)
+bsrcp srcp 0 v = v(vcm) + v(sig) / 2
+bsrcn srcn 0 v = v(vcm) - v(sig) / 2
+
+.control
+set fourgridsize=1024
+* six periods, the last one analysed after the start-up transient
+tran 20u 200m 0 20u
+fourier 30 v(outp)-v(outn)
+let thd_db = db(thd11 / 100)
+echo "thd_db = $&thd_db"
+.endc
+.end

@@ -1,0 +1,47 @@
+* Common-mode feedback of one state node pair
+* vbcm: gate of a diode-connected sky130_fd_pr__pfet_01v8 w=2 l=20, source and n-well at vdd, carrying 0.5 nA on both ranges
+
+.subckt cmfb xp xn vcm vcmfb vbcm vdd vss
+
+* tails, 8 series vbcm units, about 0.09 nA each
+* kept this small because the pair gm sets the loop zero, which must stay below crossover
+xta1 ta1 vbcm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xta2 ta2 vbcm ta1 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xta3 ta3 vbcm ta2 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xta4 ta4 vbcm ta3 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xta5 ta5 vbcm ta4 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xta6 ta6 vbcm ta5 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xta7 ta7 vbcm ta6 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xta8 ta vbcm ta7 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+xtb1 tb1 vbcm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtb2 tb2 vbcm tb1 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtb3 tb3 vbcm tb2 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtb4 tb4 vbcm tb3 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtb5 tb5 vbcm tb4 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtb6 tb6 vbcm tb5 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtb7 tb7 vbcm tb6 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtb8 tb vbcm tb7 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* xp and xn each against vcm, lvt to leave the tails 0.34 V or more
+xsa sense xp ta vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xra vcmfb vcm ta vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsb sense xn tb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrb vcmfb vcm tb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* mirror, sense current pulls vcmfb down, long for offset
+xmd sense sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmo vcmfb sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* The sink gates on vcmfb (up to 12 pF) integrate the pair's current. These capacitors
+* divide the node's common mode straight onto the sink gates, which is the loop's only
+* proportional gain. It must exceed the common-mode transconductance with which the
+* pseudo-differential cells couple neighbouring nodes in a positive loop, so they are
+* 2 pF where 0.88 pF left nodes 2 to 4 unstable on the 120 Hz range.
+xcfp xp vcmfb sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xcfn xn vcmfb sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+* wire-load estimates
+cwv vcmfb vss 20f
+cws sense vss 5f
+.ends cmfb

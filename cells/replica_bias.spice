@@ -1,0 +1,226 @@
+* replica bias generator and VTUNE servo
+
+.subckt replica_bias ibias r1_bottom replica_outp replica_outn range vtune_m vc vcm vbp vbnc vbcm vbn
++ vdd vss
+
+* R1, four 2.5 Mohm units matched to the divider; ibias flows through it
+xr1_1 ibias r1_1 vss sky130_fd_pr__res_high_po_0p35 l=2510
+xr1_2 r1_1 r1_2 vss sky130_fd_pr__res_high_po_0p35 l=2510
+xr1_3 r1_2 r1_3 vss sky130_fd_pr__res_high_po_0p35 l=2510
+xr1_4 r1_3 r1_bottom vss sky130_fd_pr__res_high_po_0p35 l=2510
+
+
+* vcm diode at VGO 0.2 V by the saturated threshold, 2.7 nA
+xvcm1 vcm_1 vcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xvcm2 vcm_2 vcm vcm_1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xvcm3 vcm_3 vcm vcm_2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xvcm4 vcm_4 vcm vcm_3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xvcm5 vcm_5 vcm vcm_4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xvcm6 vcm_6 vcm vcm_5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xvcm7 vcm_7 vcm vcm_6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xvcm8 vcm_8 vcm vcm_7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xvcm9 vcm_9 vcm vcm_8 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xvcm10 vcm_10 vcm vcm_9 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xvcm11 vcm_11 vcm vcm_10 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xvcm12 vcm_12 vcm vcm_11 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xvcm13 vcm_13 vcm vcm_12 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xvcm14 vcm vcm vcm_13 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* 1.5 nA beside the level-shift current, to bring the diode up to VGO 0.2 V
+xvcm_sink1 vcm_sink vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xvcm_sink2 vcm vbn vcm_sink vss sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* level shift that holds the bottom of R1 50 mV below vcm; the lower
+* current density of xshift_source sets the 50 mV
+xshift_diode shift shift vcm vcm sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshift_source1 vbn shift r1_bottom r1_bottom sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xshift_source2 vbn shift r1_bottom r1_bottom sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xshift_source3 vbn shift r1_bottom r1_bottom sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xshift_source4 vbn shift r1_bottom r1_bottom sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xshift_source5 vbn shift r1_bottom r1_bottom sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xshift_source6 vbn shift r1_bottom r1_bottom sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xshift_sink1 shift_mid vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xshift_sink2 shift vbn shift_mid vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* master, 20 units of 0.5 nA
+xmaster1a master_1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster1b vbn vbn master_1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster2a master_2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster2b vbn vbn master_2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster3a master_3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster3b vbn vbn master_3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster4a master_4 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster4b vbn vbn master_4 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster5a master_5 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster5b vbn vbn master_5 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster6a master_6 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster6b vbn vbn master_6 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster7a master_7 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster7b vbn vbn master_7 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster8a master_8 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster8b vbn vbn master_8 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster9a master_9 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster9b vbn vbn master_9 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster10a master_10 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster10b vbn vbn master_10 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster11a master_11 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster11b vbn vbn master_11 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster12a master_12 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster12b vbn vbn master_12 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster13a master_13 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster13b vbn vbn master_13 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster14a master_14 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster14b vbn vbn master_14 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster15a master_15 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster15b vbn vbn master_15 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster16a master_16 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster16b vbn vbn master_16 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster17a master_17 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster17b vbn vbn master_17 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster18a master_18 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster18b vbn vbn master_18 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster19a master_19 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster19b vbn vbn master_19 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster20a master_20 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster20b vbn vbn master_20 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* servo target on replica_outp, one unit on range 0 and four on range 1
+xtarget1a target_1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtarget1b replica_outp vbn target_1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtarget2a target_2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtarget2b target_switched vbn target_2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtarget3a target_3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtarget3b target_switched vbn target_3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtarget4a target_4 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtarget4b target_switched vbn target_4 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* long switch, its leakage would add to the 0.5 nA target on range 0
+xtarget_switch replica_outp range target_switched vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* servo output; the 20 nA limit holds VTUNE below 0.2 V at power-up, where
+* the replica input devices would leave triode and the loop could latch
+xfollower vtune_m replica_outp limit vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlimit limit vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+* at power-up the replica briefly drives a large current into replica_outp, which
+* would leave VTUNE near zero for many time constants, so replica_outp is pulled down
+* with 20 nA while the vbp assist runs, and the clamp below catches it at the
+* edge of the VTUNE limit
+xreset replica_outp vbp_assist reset_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xreset_limit reset_mid vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xclamp vdd limit replica_outp vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* stuck detector: with the follower off, VTUNE sits near zero and only the target
+* current discharges the integrator. A tenth-strength copy of the follower with its
+* source at vdd then loses to 0.5 nA, and the reset path pulls replica_outp down
+* until vdd - vtune_m reaches about 25 mV
+xstart_copy1 start_1 replica_outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xstart_copy2 start_2 replica_outp start_1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xstart_copy3 start_3 replica_outp start_2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xstart_copy4 start_4 replica_outp start_3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xstart_copy5 start_5 replica_outp start_4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xstart_copy6 start_6 replica_outp start_5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xstart_copy7 start_7 replica_outp start_6 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xstart_copy8 start_8 replica_outp start_7 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xstart_copy9 start_9 replica_outp start_8 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xstart_copy10 start_sense replica_outp start_9 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xstart_reference1 start_reference_mid vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstart_reference2 start_sense vbn start_reference_mid vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstart_invert start start_sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xstart_load1 start_load_mid vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstart_load2 start vbn start_load_mid vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstart_pull replica_outp start reset_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* a third of the integrator goes to vdd, so that replica_outp powers up near vdd/3,
+* close to its working point at every corner. 20 pF in all keeps the 30 Hz loop
+* near 4 ms now that vcgen's pole sits well above the 120 Hz crossover
+xcompensation_low replica_outp vss sky130_fd_pr__cap_mim_m3_1 w=81 l=81
+xcompensation_high replica_outp vdd sky130_fd_pr__cap_mim_m3_1 w=58 l=58
+
+* vbp diode, five of the cells' regulation source units at 0.4 nA each; at 2 nA
+* vbp settles with its 180 pF of gates in about 3 ms
+xvbp1 vbp_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xvbp2 vbp vbp vbp_mid vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xvbp3 vbp_mid2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xvbp4 vbp vbp vbp_mid2 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xvbp5 vbp_mid3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xvbp6 vbp vbp vbp_mid3 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xvbp7 vbp_mid4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xvbp8 vbp vbp vbp_mid4 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xvbp9 vbp_mid5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xvbp10 vbp vbp vbp_mid5 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xvbp_sink1 vbp_sink1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xvbp_sink2 vbp vbn vbp_sink1 vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xvbp_sink3 vbp_sink2 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xvbp_sink4 vbp vbn vbp_sink2 vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xvbp_sink5 vbp_sink3 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xvbp_sink6 vbp vbn vbp_sink3 vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xvbp_sink7 vbp_sink4 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xvbp_sink8 vbp vbn vbp_sink4 vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xvbp_sink9 vbp_sink5 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xvbp_sink10 vbp vbn vbp_sink5 vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
+
+* vbp start-up: vbp carries every regulation source gate, about 200 pF, so
+* while a copy of one vbp diode unit conducts under 0.7 of the unit current a
+* 20 nA path pulls vbp down. At 0.9 a 10 % step of ibias set it off
+xvbp_copy1 vbp_copy_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xvbp_copy2 vbp_ready vbp vbp_copy_mid vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xvbp_ready1 vbp_ready_mid vbn vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=20 ad=0.162 as=0.162 pd=1.7 ps=1.7
+xvbp_ready2 vbp_ready vbn vbp_ready_mid vss sky130_fd_pr__nfet_01v8 w=0.56 l=20 ad=0.162 as=0.162 pd=1.7 ps=1.7
+* an inverter drives an nfet switch, because a pfet switch with its source on vbp
+* runs out of gate drive near the low vbp of ss_cold
+xvbp_wake vbp_wake vbp_ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xvbp_wake_load1 vbp_wake_mid vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvbp_wake_load2 vbp_wake vbn vbp_wake_mid vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvbp_assist vbp vbp_wake vbp_assist vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvbp_assist_limit vbp_assist vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+
+* vbnc, two stacked diodes for about 0.7 V, five units at 0.4 nA so that the
+* 50 pF of cascode gates on vbnc settle in a few ms
+xvbnc_source1 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xvbnc_source2 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xvbnc_source3 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xvbnc_source4 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xvbnc_source5 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xvbnc_upper1 vbnc_1 vbnc vbnc_mid vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvbnc_upper2 vbnc vbnc vbnc_1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvbnc_upper3 vbnc_2 vbnc vbnc_mid vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvbnc_upper4 vbnc vbnc vbnc_2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvbnc_upper5 vbnc_3 vbnc vbnc_mid vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvbnc_upper6 vbnc vbnc vbnc_3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvbnc_upper7 vbnc_4 vbnc vbnc_mid vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvbnc_upper8 vbnc vbnc vbnc_4 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvbnc_upper9 vbnc_5 vbnc vbnc_mid vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvbnc_upper10 vbnc vbnc vbnc_5 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* a wide lower diode in weak inversion adds only about 0.25 V
+xvbnc_lower1 vbnc_mid vbnc_mid vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xvbnc_lower2 vbnc_mid vbnc_mid vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xvbnc_lower3 vbnc_mid vbnc_mid vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xvbnc_lower4 vbnc_mid vbnc_mid vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xvbnc_lower5 vbnc_mid vbnc_mid vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+
+* vbnc start-up: while a fifth-size copy of the stack sinks less than 0.8 of one
+* source unit, an 8 nA source charges vbnc
+xvbnc_reference vbnc_low vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xvbnc_copy1 vbnc_copy_1 vbnc vbnc_copy_mid vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvbnc_copy2 vbnc_low vbnc vbnc_copy_1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvbnc_copy_lower vbnc_copy_mid vbnc_copy_mid vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xvbnc_wake vbnc_wake vbnc_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvbnc_wake_load vbnc_wake vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xvbnc_assist vbnc_assist vbnc_wake vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvbnc_assist_limit vbnc vbp vbnc_assist vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
+
+* vbcm, the cmfb tail unit as a diode at 0.5 nA
+xvbcm vbcm vbcm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvbcm_sink1 vbcm_mid vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvbcm_sink2 vbcm vbn vbcm_mid vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* 2 pF holds vtune_m through the charge that the range switches dump at each edge
+xvtune_hold vtune_m vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* wire-load estimates
+cwibias ibias vss 20f
+cwvcm vcm vss 100f
+cwvtune vtune_m vss 20f
+cwvbp vbp vss 100f
+cwvbnc vbnc vss 100f
+cwvbcm vbcm vss 50f
+.ends replica_bias

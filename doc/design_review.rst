@@ -1,0 +1,133 @@
+Design review
+=============
+
+The plan of the filter was reviewed before design work by reviewers who had
+no part in it and worked from the requirements and the plan alone. They
+reported only faults they could show with a concrete case. A second reading
+of the plan and the specification later added two cases (R1 and R2 below).
+The table keeps each finding with the fix taken and the test, bench or
+signoff row that covers it. Rows and benches named here are those of
+``signoff/aalwaveletfilter.toml``.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 1
+     - Both ranges at tt. Each drain node carries half of the differential
+       input, so a cell integrates at Δβ\ :sub:`C` V\ :sub:`DS`/(2 C\ :sub:`n`).
+       Sizing Δβ\ :sub:`C` V\ :sub:`DS` to the coefficient would run every
+       integrator at half speed (15 Hz and 60 Hz).
+     - high
+     - G is defined per output side, G = Δβ\ :sub:`C` V\ :sub:`DS`/2 =
+       coefficient × k × C\ :sub:`n`. The synthesis sizes every cell from
+       the difference of the two devices' triode gm in the device table.
+     - rows fc_30, fc_120; ``tests/test_synth.py`` (cell G against
+       coefficient × k × C\ :sub:`n`); bench ``cell_gm`` shows the sign and
+       the per-side G of one cell
+   * - 2
+     - Any corner, DC. A PMOS common-gate M2 sensing the drain and a PMOS M4
+       on the drain close the regulation loop with positive feedback, so
+       every cell latches.
+     - high
+     - M2's current is turned round by an NMOS mirror onto M4's gate node,
+       which a PMOS source (vbp) loads. One inversion, two poles, with a MOS
+       capacitor on M4's gate node for compensation.
+     - bench ``cell_loop`` (drain error and step ringing at both VTUNE
+       values); row regulation_stability
+   * - 3
+     - Every corner. Triode gm is not proportional to V\ :sub:`DS` in this
+       kit (gm at 100 mV over gm at 25 mV is 3.5 rather than 4), so a divider
+       alone would miss the 4:1 ratio.
+     - high
+     - The replica sits behind the divider at vtune_sel and takes vc from
+       the same vcgen as the filter. Its servo target is switched 4:1 with
+       matched units, so the servo sets the filter's gm on each range.
+     - row fc_ratio at every corner; crossings (not yet run)
+   * - 4
+     - Offset at tt, 30 Hz range. A regulation error δ gives
+       (2+Δ)(V\ :sub:`GO` − V\ :sub:`DS`/2)δ/(Δ V\ :sub:`DS`) of input
+       offset, so low-Δ cells reach 15 to 20 mV each.
+     - medium
+     - Offsets are budgeted per cell by Δ, and the regulation devices and
+       sinks are sized for matching within the loop-speed limit (see the
+       design notes on the M2 transcapacitance).
+     - rows offset_30, offset_120
+   * - 5
+     - Mismatch at ss_cold and ff_hot. The replica's offset over a small
+       V\ :sub:`R` moves the centre frequency by 10 to 14 % (sigma).
+     - medium
+     - V\ :sub:`R` about 100 mV (10 nA through R1 of 10 MΩ) and a replica
+       larger than a filter cell.
+     - bench ``offset`` prints both centre frequencies of every sample
+   * - 6
+     - Power-up at ss_cold and range changes. vc carries the gates of all
+       M2 devices, which a 3 nA vcgen slews for tens of milliseconds.
+     - medium
+     - vcgen has a slew-assist branch that conducts only while its replica
+       drain is more than about 10 mV from vtune_sel.
+     - row startup (supply ramp on both ranges, range changes both ways)
+   * - 7
+     - 120 Hz range at ff_hot. Sink currents are six to eight times those of
+       the 30 Hz range, so a CMFB compensated on 30 Hz keeps little margin.
+     - medium
+     - The cmfb is an integrating amplifier whose load is the sink gates,
+       with a lead capacitor from each state node to vcmfb. Its margin does
+       not depend on the range.
+     - row cmfb_stability on both ranges
+   * - 8
+     - tt, smallest cells. Mobility changes with width inside a model bin,
+       and A and C in different bins give Δ errors of 12 to 14 % at 0 C
+       and 70 C.
+     - medium
+     - A and C of a cell are drawn in one bin, inside the usable part of it
+       (0.42 to 0.54, 0.56 to 0.99 and 1.01 to 2.99 um), and the widths come
+       from the device table at the drawn widths.
+     - row l2_error at every corner; bench ``cell_gm`` prints the
+       effective Δ at 0, 27 and 70 C
+   * - 9
+     - x6 at tt. At L = 200 um the input gates are 81 % of C\ :sub:`n`.
+     - medium
+     - L = 140 um, and C\ :sub:`n` includes the gates, the cmfb lead
+       capacitors and the load. x6 gets 8 pF so that its MIM stays over one
+       half.
+     - ``tables/ladder.csv`` (gate share of each node);
+       ``tests/test_synth.py``
+   * - 10
+     - ff_hot. A low lvt threshold moves vcm up and leaves little headroom
+       across M4.
+     - medium
+     - The long lvt devices of this design have a threshold near 0.65 V, so
+       vcm sits lower than the plan assumed and M4 keeps its headroom. The
+       regulation loop is checked at ff_hot and at ff, 1.62 V, 70 C.
+     - all rows at ff_hot; bench ``cell_loop``
+   * - R1
+     - Power-up with range at 1. While vc slews, the replica's gm is low and
+       the servo can drive vtune_m to vss and stay there. Every voltage is
+       then constant, so a settling check against its own end value passes
+       while the filter is dead. Read as a node voltage, 2 % of vtune_sel
+       is wider than the whole 30 Hz VTUNE.
+     - high
+     - The start-up bench takes its final values from the operating point
+       of each range, reads VTUNE as vdd − vtune_sel, ramps the supply on
+       both ranges and changes range both ways in the same run.
+     - row startup
+   * - R2
+     - An input common mode 50 mV above vcm lowers V\ :sub:`GO`, so the b4
+       cell's drain node can carry less current than M2 takes, turning M4
+       off.
+     - medium
+     - M2's current (0.4 nA a side) is kept near half of the smallest
+       drain-node current at vcm + 50 mV. The response, impulse and thd
+       benches are to be run at vcm ± 50 mV as well.
+     - bench ``cell_loop`` checks M4 in the smallest cell at vcm ± 50 mV;
+       the filter-level runs at vcm ± 50 mV are listed in
+       ``signoff/pending``
