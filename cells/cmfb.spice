@@ -37,9 +37,9 @@ xmo vcmfb sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58
 * divide the node's common mode straight onto the sink gates, which is the loop's only
 * proportional gain. It must exceed the common-mode transconductance with which the
 * pseudo-differential cells couple neighbouring nodes in a positive loop, so they are
-* 2 pF where 0.88 pF left nodes 2 to 4 unstable on the 120 Hz range.
-xcfp xp vcmfb sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcfn xn vcmfb sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+* 2.5 pF where 0.88 pF left nodes 2 to 4 unstable on the 120 Hz range.
+xcfp xp vcmfb sky130_fd_pr__cap_mim_m3_1 w=35.36 l=35.36
+xcfn xn vcmfb sky130_fd_pr__cap_mim_m3_1 w=35.36 l=35.36
 
 * wire-load estimates
 cwv vcmfb vss 20f

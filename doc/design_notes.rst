@@ -53,6 +53,57 @@ Delta across corners
    sets the absolute gm, not Δ, so this shows as coefficient error at the
    corners.
 
+Bias
+----
+
+vcgen drain source in triode
+   vcgen's replica drain was first fed from a vbp unit, which with only
+   VTUNE across it ran in triode (0.31 nA instead of 0.43 nA), so the
+   replica drain did not track the cells. vcgen now copies the cell's whole
+   regulation loop and feeds its drain from a separate wide source.
+
+Slew-assist thresholds
+   The first slew-assist comparators were referred to the tail current. Long
+   NMOS devices carry about a third more current at 1 V than at 0.45 V, so
+   both 20 nA assist paths stayed half on and wasted 52 nA. The comparators
+   now weigh the two sides of the pair against each other at a 1.5 ratio.
+
+Replica input common mode
+   The replica's inputs first sat 15 mV above vcm, which moved the gm ratio of
+   the two ranges to 4.15 at tt and 4.24 at ff_hot, because triode gm depends
+   on V\ :sub:`GO`. Six level-shift source devices under R1 instead of four
+   centre the replica on vcm.
+
+Short bias sources
+   pfet_01v8 sources of l = 2 um on vbp carried five times the current of the
+   l = 20 um unit they were meant to copy. Every source on vbp is now a copy
+   of the unit.
+
+vc high at power-up
+   With vc too high at power-up, vcgen saw only VTUNE (at most 20 mV on the
+   30 Hz range) as its error and vc stayed high for 30 ms at ss_cold. A start
+   path now senses the replica's M4 gate at vdd and pulls vc down with 20 nA.
+
+Replica current into the servo node
+   At power-up the replica drove tens of nA into its output, which rose to
+   1.5 V and held VTUNE near zero for more than 100 ms. A 20 nA reset of that
+   node while the vbp assist runs, and a clamp at the VTUNE limit, fix it.
+
+Servo ringing
+   With a 20 pF integrator and the slow vcgen pole the servo rang near
+   30 Hz. The integrator is 40 pF, a third of it to vdd.
+
+vbp slewing
+   vbp carries about 180 pF of gates and slewed for tens of milliseconds from
+   a 0.43 nA diode. A copy of the diode compared against 0.9 of its current
+   switches 20 nA onto vbp until it is in place.
+
+vcm and V\ :sub:`GO`
+   The vcm diode first ran at 1.18 nA, which put the input devices at
+   V\ :sub:`SG` = 0.64 V, only 0.07 V above the saturated threshold and so
+   not in strong inversion. 1.5 nA more through the diode brings
+   V\ :sub:`GO` to about 0.2 V (vcm = 1.02 V at tt).
+
 Common-mode feedback
 --------------------
 
@@ -68,8 +119,42 @@ First cmfb sizing
    30 Hz range with 2 nA and 3 pF a side. Halving the tail current and
    raising the capacitors to 0.88 pF gave at least 57° on the stand-in.
 
+Neighbouring nodes in the common-mode loop
+   The cmfb stand-in benches had no neighbouring nodes. In the filter the
+   cells are pseudo-differential, so their common-mode transconductance
+   (about 2(2+Δ)/Δ times G) closes a positive loop between each pair of
+   neighbouring nodes. With 0.88 pF lead capacitors the split of the node
+   common mode onto the sink gates (about 0.15) could not overcome it on the
+   120 Hz range: nodes 2 to 4 read -47 to -62° (bench ``stability``, tt) and
+   the common modes oscillated near 400 Hz, then the output too. The lead
+   capacitors are now 2.5 pF, which gives at least 69.6° on every node, both
+   ranges, tt, ss_cold and ff_hot, and the synthesis counts them in C\ :sub:`n`.
+
+Phase margin alone hides this loop
+   The loop phase passes 180° at a few hundred Hz while the gain is still
+   above 0 dB, so the loop is only conditionally stable. At 1.7 pF the bench
+   still read 47 to 58° with the gain at that point down to -0.1 dB. At
+   2.5 pF the gain there is at least 7.2 dB (ff_hot, 120 Hz).
+
+Start-up latch at ff_hot
+   After a supply ramp at ff_hot on the 120 Hz range the state common modes
+   lock into an alternating high and low pattern that relaxes slowly, through
+   the same positive coupling of neighbours, now far from linear. More cmfb
+   tail current did not clear it. It needs common-mode cancellation in the
+   cells or a limit on the common-mode swing, and stands open in
+   ``signoff/pending``.
+
 Integration
 -----------
+
+Filter faster than its coefficients
+   With every capacitor sized from the device tables, the 30 Hz range peaked
+   at 33.54 Hz for a design of 28.5 Hz (bench ``response``, tt), while the
+   impulse fit found a time scale only 6 % fast. The cell's excess phase
+   sharpens the peak and moves it up, and the replica servo reads the
+   replica cell about 3 % high. The synthesis now makes every node
+   capacitor 17.7 % larger than the G sizing asks, which puts the peak at
+   28.35 Hz (same bench), centred in the spread of the RC corners.
 
 Bias line meaning
    The first integration fed the cmfb tails (PMOS, gate vbcm) from an NMOS

@@ -74,4 +74,4 @@ def test_cell_sizes_meet_their_coefficients():
         low, high = next(b for b in synth.USABLE_UM if b[0] <= cell["wc"] <= b[1])
         assert low <= cell["wa"] <= high, cell["name"]
     for node in nodes:
-        assert node["mim"] >= node["cn"] / 2, node["node"]
+        assert node["mim_share"] >= 0.5, node["node"]
