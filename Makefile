@@ -6,7 +6,7 @@ CORNERS := tt ss ff
 BENCH ?= response
 CORNER ?= tt
 
-.PHONY: all tables synth bench test signoff clean
+.PHONY: all tables synth bench plots test signoff clean
 
 all: test
 
@@ -19,6 +19,12 @@ synth:
 # one bench at one corner, e.g. make bench BENCH=impulse CORNER=ss_cold
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# datasheet plots from the tt runs of the response and impulse benches
+plots:
+	signoff sim $(CONFIG) response --corner tt --out build/plots/response
+	signoff sim $(CONFIG) impulse --corner tt --out build/plots/impulse
+	$(PYTHON) -m aal.plots build/plots/response/spec/response/tt build/plots/impulse/spec/impulse/tt
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -9,6 +9,13 @@ bsrcp srcp 0 v = v(vcm) + {cm_offset} + v(sig) / 2
 bsrcn srcn 0 v = v(vcm) + {cm_offset} - v(sig) / 2
 
 .control
+* operating point for the datasheet
+op
+let vcm_v = v(vcm)
+let vtune_30_mv = 1000 * (v(vdd) - v(xdut.xcore.vtune_sel))
+echo "vcm_v = $&vcm_v"
+echo "vtune_30_mv = $&vtune_30_mv"
+
 * centre frequency where the gain peaks
 ac dec 50 2 1k
 let gain = abs(v(outp) - v(outn))
@@ -22,6 +29,9 @@ set fc30 = "$&fc_30_hz"
 
 alterparam range_sel=1
 reset
+op
+let vtune_120_mv = 1000 * (v(vdd) - v(xdut.xcore.vtune_sel))
+echo "vtune_120_mv = $&vtune_120_mv"
 ac dec 50 2 1k
 let gain = abs(v(outp) - v(outn))
 let slope = deriv(gain)

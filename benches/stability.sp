@@ -89,25 +89,6 @@ end
 alterparam ibias_step=0
 reset
 
-* VTUNE servo: range up at 5 ms and down at 45 ms, overshoot in % of each step
-alter @vrsel[pwl] = [ 0 0 5m 0 5.01m 1 45m 1 45.01m 0 ]
-tran 20u 85m 0 20u
-let vt = v(vdd) - v(xcore.vtune_sel)
-meas tran vt_30 avg vt from=4m to=5m
-meas tran vt_120 avg vt from=43m to=45m
-meas tran vt_back avg vt from=83m to=85m
-meas tran vt_high max vt from=5m to=45m
-meas tran vt_low min vt from=45m to=85m
-let overshoot_up = 100 * (vt_high - vt_120) / (vt_120 - vt_30)
-let overshoot_down = 100 * (vt_back - vt_low) / (vt_120 - vt_back)
-echo "servo_range_up_pct = $&overshoot_up"
-echo "servo_range_down_pct = $&overshoot_down"
-foreach overshoot overshoot_up overshoot_down
-  if $overshoot gt $servo_worst
-    let worst = $overshoot
-    set servo_worst = "$&worst"
-  end
-end
 echo "servo_overshoot_pct = $servo_worst"
 
 * drain regulation: a 20 mV input step with 100 us edges, so that gate-drain

@@ -1,7 +1,8 @@
 aalwaveletfilter start-up from a supply ramp, then range changes both ways
 .include benches/fixture.spice
 
-* each run powers up on one range, changes range at 60 ms and back at 120 ms
+* run one powers up on range 1 (the 120 Hz range), changes range at 60 ms and
+* back at 120 ms; run two powers up on range 0 and stops at 60 ms
 vdd vdd 0 dc {vdd} pwl(0 0 1m {vdd})
 vrsel rsel 0 dc 1 pwl(0 1 60m 1 60.01m 0 120m 0 120.01m 1)
 brange range 0 v = v(vdd) * v(rsel)
@@ -36,12 +37,13 @@ foreach run 1 0
   if $run eq 1
     set first = $final1
     set second = $final0
+    tran 50u 180m 0 50u
   else
     set first = $final0
     set second = $final1
-    alter @vrsel[pwl] = [ 0 0 60m 0 60.01m 1 120m 1 120.01m 0 ]
+    alter @vrsel[pwl] = [ 0 0 60m 0 ]
+    tran 50u 60m 0 50u
   end
-  tran 50u 180m 0 50u
   let vt = v(vdd) - v(xdut.xcore.vtune_sel)
   let vcm = v(vcm)
   let cma = (v(xdut.xcore.x1p) + v(xdut.xcore.x1n)) / 2
@@ -63,9 +65,11 @@ foreach run 1 0
   let late_up = 1000 * vecmax(time * (out1 gt 0) * (time lt 60m))
   let late_change = 1000 * vecmax((time - 60m) * (out2 gt 0) * (time ge 60m) * (time lt 120m))
   let late_back = 1000 * vecmax((time - 120m) * (out1 gt 0) * (time ge 120m))
-  echo "settle_up_ms_run$run = $&late_up"
-  echo "settle_change_ms_run$run = $&late_change"
-  echo "settle_back_ms_run$run = $&late_back"
+  echo "settle_up_ms_range$run = $&late_up"
+  if $run eq 1
+    echo "settle_change_down_ms = $&late_change"
+    echo "settle_change_up_ms = $&late_back"
+  end
   foreach late late_up late_change late_back
     if $late gt $settle
       let worst = $late

@@ -43,8 +43,13 @@ Regulation matching against loop speed
    samples, tt, bench ``mismatch`` of the cell), against the plan's
    0.15 mV. At a fixed loop speed the matching area of M2 and the mirror is
    bounded by their capacitance, so sigma squared scales as 1/I\ :sub:`reg`
-   and the plan's figure would need about 40 times the current. The filter's
-   offset rows show what this costs at the output.
+   and the plan's figure would need about 40 times the current. At the
+   filter output this gives 109 mV sigma on the 30 Hz range and 31 mV on
+   the 120 Hz range (30 samples at tt, bench ``offset``), against 30 mV.
+   The same offsets move the states' operating points by up to 300 mV, and
+   the 30 Hz centre frequency then leaves its row's window in 20 of the 30
+   samples (median 34.3 Hz). Both stand open in ``signoff/pending``; the
+   fix has to lower the drain mismatch or raise Δ in the α cells.
 
 Delta across corners
    The effective Δ of a cell moves with the process corner: a drawn Δ of 1
@@ -162,3 +167,41 @@ Bias line meaning
    and the common-mode loops oscillated in transient while the .ac run still
    looked right. vbcm is defined in one place, the top of
    ``cells/cmfb.spice``, and made to that definition.
+
+Benches
+-------
+
+Servo overshoot is ill-conditioned
+   The servo target and V\ :sub:`R` both follow ibias, so VTUNE is meant
+   not to move with it: after a 10 % step it settles within about 1.5 % of
+   its old value. An overshoot taken over that change divides by almost
+   nothing (100 to 137 % on the bias-level bench). The stability bench reads
+   the excursion of VTUNE past its final value in % of that final value.
+
+Feedthrough in the regulation step
+   With 10 us input edges the gate-drain charge of the input devices moves
+   the drains more than the loop does, and a smallest-over-largest
+   excursion read the opposite kick at the start of the step as 43 %
+   overshoot. The stability bench steps the input by 20 mV with 100 us
+   edges and reads only the swing past the final value after the main
+   excursion.
+
+Start-up and range changes are slow to simulate
+   A whole-filter transient from its operating point runs fast (125 ms of
+   the impulse bench in about 1.5 minutes), but while every loop is still
+   settling the time steps stay short: 60 ms from a supply ramp took 4.5
+   minutes at tt. Two ramps with two range changes each (360 ms) ran past
+   ngspice's 30-minute limit. The start-up bench now ramps the supply on
+   range 1, changes range at 60 ms and back at 120 ms, and ramps once more
+   on range 0 for 60 ms, and the supply bench reads each range from its
+   operating point with no range change.
+
+Bench times
+   Wall-clock time of one bench at one corner on this 8-core machine while
+   other simulations shared it (``signoff sim``): response 1.7 to 2.5
+   minutes with its two common-mode offsets, impulse 3.5 to 4.5 minutes,
+   thd about 3 minutes per amplitude, supply 1 to 2 minutes, noise about
+   1 minute, cell benches under 15 s, stability 11 to 14 minutes, startup
+   STARTUP_TIME, and offset 30 minutes for its 30 samples on two cores.
+   The impulse and thd transients stay under the plan's 4 CPU minutes; the
+   start-up transient does not.

@@ -80,9 +80,11 @@ Findings
        the 30 Hz range, so a CMFB compensated on 30 Hz keeps little margin.
      - medium
      - The cmfb is an integrating amplifier whose load is the sink gates,
-       with a lead capacitor from each state node to vcmfb. Its margin does
-       not depend on the range.
-     - row cmfb_stability on both ranges
+       with a 2.5 pF lead capacitor from each state node to vcmfb. The lead
+       capacitors must also overcome the positive common-mode coupling of
+       neighbouring nodes through the pseudo-differential cells, which is
+       four times stronger on the 120 Hz range (see the design notes).
+     - row cmfb_stability on both ranges, every node
    * - 8
      - tt, smallest cells. Mobility changes with width inside a model bin,
        and A and C in different bins give Δ errors of 12 to 14 % at 0 C
@@ -105,9 +107,10 @@ Findings
      - ff_hot. A low lvt threshold moves vcm up and leaves little headroom
        across M4.
      - medium
-     - The long lvt devices of this design have a threshold near 0.65 V, so
-       vcm sits lower than the plan assumed and M4 keeps its headroom. The
-       regulation loop is checked at ff_hot and at ff, 1.62 V, 70 C.
+     - The long lvt input devices have a threshold of about 0.57 V, so vcm
+       runs from 0.71 V at ss_cold to 1.37 V at ff_hot (1.03 V at tt) and M4
+       keeps about 0.6 V. The regulation loop was checked at ff_hot and at
+       ff, 1.62 V, 70 C on its one-cell bench.
      - all rows at ff_hot; bench ``cell_loop``
    * - R1
      - Power-up with range at 1. While vc slews, the replica's gm is low and
@@ -118,7 +121,9 @@ Findings
      - high
      - The start-up bench takes its final values from the operating point
        of each range, reads VTUNE as vdd − vtune_sel, ramps the supply on
-       both ranges and changes range both ways in the same run.
+       both ranges and changes range both ways in the same run. In the
+       circuit, a weak copy of the servo follower detects the stuck state
+       and pulls the servo node down until VTUNE is above about 25 mV.
      - row startup
    * - R2
      - An input common mode 50 mV above vcm lowers V\ :sub:`GO`, so the b4
@@ -126,8 +131,10 @@ Findings
        off.
      - medium
      - M2's current (0.4 nA a side) is kept near half of the smallest
-       drain-node current at vcm + 50 mV. The response, impulse and thd
-       benches are to be run at vcm ± 50 mV as well.
-     - bench ``cell_loop`` checks M4 in the smallest cell at vcm ± 50 mV;
-       the filter-level runs at vcm ± 50 mV are listed in
+       drain-node current at vcm + 50 mV, and V\ :sub:`GO` is about 0.2 V,
+       so M4 of the smallest cell still carries 0.48 nA there at tt. The
+       response bench also runs at vcm ± 50 mV. The impulse and thd benches
+       at vcm ± 50 mV are not run yet.
+     - rows cell_m4_on (bench ``cell_loop``), fc_30_cm_shift and
+       fc_120_cm_shift; the impulse and thd runs stand in
        ``signoff/pending``

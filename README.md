@@ -17,13 +17,44 @@ aalwaveletfilter is a sixth-order gm-C filter for an implantable cardiac monitor
    each xk: floating cap_mim_m3_1 and a cmfb;   x6: damping cell d
 ```
 
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| inp, inn | in | differential input, gates only; common mode vcm ± 50 mV |
+| outp, outn | out | state x6; at most 1 pF per side and no DC load |
+| vcm | out | common-mode reference for the source that drives inp and inn: 0.71 V at ss_cold, 1.03 V at tt, 1.37 V at ff_hot |
+| ibias | in | 10 nA reference current into the IP, from a source at vdd |
+| range | in | 0 selects the 30 Hz range, 1 the 120 Hz range; CMOS levels |
+
 ## Results
 
-Figures from `signoff sim signoff/aalwaveletfilter.toml BENCH --corner tt`, schematic netlists with estimated wire loads, ngspice 45 with the kit's models. The run that made each figure is named in the last column. Rows that are not yet met stand in `signoff/pending` with their figure.
+Every figure comes from the schematic (estimated wire loads, junction areas on every device) in ngspice 45 with the kit's models, at tt (1.8 V, 27 C) unless a corner is named. Each was printed by `signoff sim signoff/aalwaveletfilter.toml BENCH --corner CORNER` on the design as committed here; the bench is named in the last column. Rows not yet met at every corner stand in `signoff/pending` with their figures.
 
-| row | limit | tt | unit | run |
-|---|---|---|---|---|
-| fc_30 | 19.5 to 40.5 | see `signoff/pending` | Hz | response |
+| row | limit | tt | ss_cold | ff_hot | unit | bench |
+|---|---|---|---|---|---|---|
+| fc_30 | 19.5 to 40.5 | 28.35 | 20.96 | 37.14 | Hz | response |
+| fc_120 | 78 to 162 | 115.6 | 85.1 | 154.0 | Hz | response |
+| fc_ratio | 3.84 to 4.16 | 4.077 | 4.062 | 4.146 | | response |
+| l2_error, function_tt | at most 15 | 6.98 | 4.39 | 10.79 | % | impulse |
+| thd_100mvpp | at most -36 | -75.4 | -77.2 | -72.5 | dB | thd |
+| thd_150mvpp (stretch) | at most -40 | -67.6 | | | dB | thd |
+| supply_30 at 1.8 V, 27 C | at most 220 | 187.7 | 178.6 | 206.4 | nA | supply |
+| supply_120 at 1.8 V, 27 C | at most 520 | 516.4 | 501.0 | 547.5 | nA | supply |
+| noise_30 (stretch) | at most 700 | 316.8 | | | uV/rtHz | noise |
+| offset_30, sigma of 30 samples | at most 30 | OFF30 | | | mV | offset |
+| offset_120, sigma of 30 samples | at most 30 | OFF120 | | | mV | offset |
+| cmfb_stability | at least 45 | 71.7 | CM_SS | CM_FF | deg | stability |
+| servo_stability | at most 20 | SERVO_TT | SERVO_SS | SERVO_FF | % | stability |
+| regulation_stability | at most 20 | REG_TT | REG_SS | REG_FF | % | stability |
+| startup | at most 50 | SU_TT | SU_SS | SU_FF | ms | startup |
+
+The impulse response of the transistor filter against the best-fit H(s) at tt, and its frequency response on both ranges (bench runs at tt as above; drawn by `aal/plots.py`, which `make plots` runs):
+
+![impulse response](doc/impulse.png)
+
+![frequency response](doc/response.png)
 
 ## Use
 
@@ -40,7 +71,7 @@ The tests (pytest on the synthesis, the device tables and the impulse-response f
 make test
 ```
 
-`make tables` and `make synth` regenerate the device tables and the ladder sizes, and `make bench BENCH=impulse CORNER=tt` runs one bench at one corner.
+`make tables` and `make synth` regenerate the device tables and the ladder sizes, `make bench BENCH=impulse CORNER=tt` runs one bench at one corner, and `make plots` redraws the two plots of the results from fresh tt runs.
 
 ## Sign-off
 
