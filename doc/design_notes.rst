@@ -191,10 +191,12 @@ Start-up and range changes are slow to simulate
    the impulse bench in about 1.5 minutes), but while every loop is still
    settling the time steps stay short: 60 ms from a supply ramp took 4.5
    minutes at tt. Two ramps with two range changes each (360 ms) ran past
-   ngspice's 30-minute limit. The start-up bench now ramps the supply on
-   range 1, changes range at 60 ms and back at 120 ms, and ramps once more
-   on range 0 for 60 ms, and the supply bench reads each range from its
-   operating point with no range change.
+   ngspice's 30-minute limit, and one ramp with two range changes (180 ms)
+   had not finished after 24 minutes. The start-up bench now ramps the
+   supply once on each range for 60 ms, and the supply bench reads each
+   range from its operating point with no range change. Range changes of
+   the whole filter are left to a run outside CI, which is listed in
+   ``signoff/pending``; the bias blocks alone settle them in 4 to 18 ms.
 
 Bench times
    Wall-clock time of one bench at one corner on this 8-core machine while
@@ -202,6 +204,6 @@ Bench times
    minutes with its two common-mode offsets, impulse 3.5 to 4.5 minutes,
    thd about 3 minutes per amplitude, supply 1 to 2 minutes, noise about
    1 minute, cell benches under 15 s, stability 11 to 14 minutes, startup
-   STARTUP_TIME, and offset 30 minutes for its 30 samples on two cores.
+   9 minutes at tt and more than 15 minutes at ss_cold and ff_hot, and offset 30 minutes for its 30 samples on two cores.
    The impulse and thd transients stay under the plan's 4 CPU minutes; the
    start-up transient does not.

@@ -120,11 +120,12 @@ Findings
        is wider than the whole 30 Hz VTUNE.
      - high
      - The start-up bench takes its final values from the operating point
-       of each range, reads VTUNE as vdd − vtune_sel, ramps the supply on
-       both ranges and changes range both ways in the same run. In the
+       of each range, reads VTUNE as vdd − vtune_sel and ramps the supply on
+       both ranges. Changing range both ways in the same run is too slow to
+       simulate in CI and stands in ``signoff/pending``. In the
        circuit, a weak copy of the servo follower detects the stuck state
        and pulls the servo node down until VTUNE is above about 25 mV.
-     - row startup
+     - row startup; range changes listed in ``signoff/pending``
    * - R2
      - An input common mode 50 mV above vcm lowers V\ :sub:`GO`, so the b4
        cell's drain node can carry less current than M2 takes, turning M4

@@ -43,12 +43,14 @@ Every figure comes from the schematic (estimated wire loads, junction areas on e
 | supply_30 at 1.8 V, 27 C | at most 220 | 187.7 | 178.6 | 206.4 | nA | supply |
 | supply_120 at 1.8 V, 27 C | at most 520 | 516.4 | 501.0 | 547.5 | nA | supply |
 | noise_30 (stretch) | at most 700 | 316.8 | | | uV/rtHz | noise |
-| offset_30, sigma of 30 samples | at most 30 | OFF30 | | | mV | offset |
-| offset_120, sigma of 30 samples | at most 30 | OFF120 | | | mV | offset |
-| cmfb_stability | at least 45 | 71.7 | CM_SS | CM_FF | deg | stability |
-| servo_stability | at most 20 | SERVO_TT | SERVO_SS | SERVO_FF | % | stability |
-| regulation_stability | at most 20 | REG_TT | REG_SS | REG_FF | % | stability |
-| startup | at most 50 | SU_TT | SU_SS | SU_FF | ms | startup |
+| offset_30, sigma of 30 samples | at most 30 | 109.4 | | | mV | offset |
+| offset_120, sigma of 30 samples | at most 30 | 31.1 | | | mV | offset |
+| cmfb_stability | at least 45 | 71.7 | 70.0 | 69.7 | deg | stability |
+| servo_stability | at most 20 | 0.011 | 0.005 | 0.018 | % | stability |
+| regulation_stability | at most 20 | 9.9 | 8.6 | 15.2 | % | stability |
+| startup (supply ramp on each range) | at most 50 | 37.4 | see CI | see CI | ms | startup |
+
+The servo figure is the excursion of VTUNE past its final value after a 10 % step of ibias, in % of that value, because VTUNE is designed not to follow ibias. The regulation figure is the swing of the input cells' drains past their final value after a 20 mV input step with 100 us edges, in % of the main excursion. The start-up figure is the time from the start of a 1 ms supply ramp until VTUNE (read as vdd − vtune_sel), vcm and every state common mode stay within 2 % of their operating-point values.
 
 The impulse response of the transistor filter against the best-fit H(s) at tt, and its frequency response on both ranges (bench runs at tt as above; drawn by `aal/plots.py`, which `make plots` runs):
 
