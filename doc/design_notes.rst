@@ -145,9 +145,12 @@ Start-up latch at ff_hot
    After a supply ramp at ff_hot on the 120 Hz range the state common modes
    lock into an alternating high and low pattern that relaxes slowly, through
    the same positive coupling of neighbours, now far from linear. More cmfb
-   tail current did not clear it. It needs common-mode cancellation in the
-   cells or a limit on the common-mode swing, and stands open in
-   ``signoff/pending``.
+   tail current did not clear it. The start-up bench shows the same at
+   ss_cold: after the ramp on range 1 the filter is outside 2 % at the end
+   of its 60 ms run at both ss_cold and ff_hot, while range 0 settles in
+   37 ms at every corner (``signoff run``, clean clone). It needs
+   common-mode cancellation in the cells or a limit on the common-mode
+   swing, and stands open in ``signoff/pending``.
 
 Integration
 -----------
@@ -206,4 +209,6 @@ Bench times
    1 minute, cell benches under 15 s, stability 11 to 14 minutes, startup
    9 minutes at tt and more than 15 minutes at ss_cold and ff_hot, and offset 30 minutes for its 30 samples on two cores.
    The impulse and thd transients stay under the plan's 4 CPU minutes; the
-   start-up transient does not.
+   start-up transient does not. The whole ``.ci/run`` on a clean clone took
+   55 minutes on 8 cores (``signoff run`` ended SIGNOFF OPEN), against the
+   plan's 30 minutes; the stability and start-up benches set that time.

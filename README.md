@@ -30,7 +30,7 @@ aalwaveletfilter is a sixth-order gm-C filter for an implantable cardiac monitor
 
 ## Results
 
-Every figure comes from the schematic (estimated wire loads, junction areas on every device) in ngspice 45 with the kit's models, at tt (1.8 V, 27 C) unless a corner is named. Each was printed by `signoff sim signoff/aalwaveletfilter.toml BENCH --corner CORNER` on the design as committed here; the bench is named in the last column. Rows not yet met at every corner stand in `signoff/pending` with their figures.
+Every figure comes from the schematic (estimated wire loads, junction areas on every device) in ngspice 45 with the kit's models, at tt (1.8 V, 27 C) unless a corner is named. Each was printed by `signoff sim signoff/aalwaveletfilter.toml BENCH --corner CORNER` on the design as committed here, and `signoff run` on a clean clone gave the same figures; the bench is named in the last column. Rows not yet met at every corner stand in `signoff/pending` with their figures.
 
 | row | limit | tt | ss_cold | ff_hot | unit | bench |
 |---|---|---|---|---|---|---|
@@ -48,7 +48,7 @@ Every figure comes from the schematic (estimated wire loads, junction areas on e
 | cmfb_stability | at least 45 | 71.7 | 70.0 | 69.7 | deg | stability |
 | servo_stability | at most 20 | 0.011 | 0.005 | 0.018 | % | stability |
 | regulation_stability | at most 20 | 9.9 | 8.6 | 15.2 | % | stability |
-| startup (supply ramp on each range) | at most 50 | 37.4 | see CI | see CI | ms | startup |
+| startup (supply ramp on each range) | at most 50 | 37.4 | 60 (not settled) | 60 (not settled) | ms | startup |
 
 The servo figure is the excursion of VTUNE past its final value after a 10 % step of ibias, in % of that value, because VTUNE is designed not to follow ibias. The regulation figure is the swing of the input cells' drains past their final value after a 20 mV input step with 100 us edges, in % of the main excursion. The start-up figure is the time from the start of a 1 ms supply ramp until VTUNE (read as vdd − vtune_sel), vcm and every state common mode stay within 2 % of their operating-point values.
 
