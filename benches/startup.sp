@@ -1,4 +1,4 @@
-aalwaveletfilter start-up from a supply ramp, then range changes both ways
+aalwaveletfilter start-up from a supply ramp on each range
 .include benches/fixture.spice
 
 * one supply ramp on each range, range 1 (the 120 Hz range) first

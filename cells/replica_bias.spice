@@ -9,7 +9,6 @@ xr1_2 r1_1 r1_2 vss sky130_fd_pr__res_high_po_0p35 l=2510
 xr1_3 r1_2 r1_3 vss sky130_fd_pr__res_high_po_0p35 l=2510
 xr1_4 r1_3 r1_bottom vss sky130_fd_pr__res_high_po_0p35 l=2510
 
-
 * vcm diode at VGO 0.2 V by the saturated threshold, 2.7 nA
 xvcm1 vcm_1 vcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xvcm2 vcm_2 vcm vcm_1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
