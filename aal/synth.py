@@ -19,32 +19,43 @@ from aal import hs
 
 # design point
 FC_DESIGN_HZ = 28.5          # centred in the RC spread of the corners
-# The transistor filter peaks 17.7 % above the coefficients' centre frequency
-# (33.54 Hz for 28.5 Hz, bench response at tt, schematic), so every node
-# capacitor is that much larger than the G sizing asks. G stays as sized.
-SPEED_FACTOR = 33.54 / 28.5
+# Every node capacitor is this much larger than the G sizing asks, so that the
+# transistor filter peaks at FC_DESIGN_HZ; G stays as sized. Sized with a factor
+# of 33.54 / 28.5, the filter peaked at 25.15 Hz (bench response at tt,
+# schematic).
+SPEED_FACTOR = 33.54 / 28.5 * 25.15 / 28.5
 
-# differential node capacitance for the G sizing, gates included; x6 carries
-# the output load and the two largest cells, so it gets more
-CN_F = [6e-12, 6e-12, 6e-12, 6e-12, 6e-12, 8e-12]
+# least differential node capacitance for the G sizing, gates included; a node
+# whose smallest coupling cannot be drawn at the least unit width gets more
+CN_F = [6e-12, 6e-12, 6e-12, 6e-12, 6e-12, 6e-12]
 LOAD_F = 1e-12               # bench load per output side on x6
 CMFB_MIM_F = 2.5e-12         # cmfb lead capacitor per side, a MIM to vcmfb
 CMFB_GATE_F = 0.05e-12       # cmfb sense gate per side
 WIRE_F = 0.03e-12            # wire-load estimate per side
 VDS_30 = 0.025               # VTUNE on the 30 Hz range
-SEGMENT_LIMIT_UM = 20.0
-L_UM = 140.0
+L_UM = 160.0                 # every input string, 8 segments of 20 um
 
 # pfet_01v8_lvt width bins for 8 um <= L <= 20.2 um, and the part of each that we
-# draw in; A and C of a cell share one. At ff the kit refuses 0.545 to 0.55 um.
+# draw in; the strings of a cell share one. At ff the kit refuses 0.545 to 0.55 um.
 BINS_UM = [(0.42, 0.55), (0.55, 1.0), (1.0, 3.0)]
 USABLE_UM = [(0.42, 0.54), (0.56, 0.99), (1.01, 2.99)]
 GRID_UM = 0.005
+W_UNIT_MIN_UM = USABLE_UM[0][0]
+
+# Cells allowed a delta below 1. b4 writes x4, whose offset current has no path
+# to the output at DC, so it keeps a small delta rather than raising x4 to a
+# unit cell. Its strings sit in the middle bin, with wa at its low edge; the
+# narrow bin cannot reach a delta small enough, and the wide one costs current.
+SMALL_DELTA = {"b4"}
+SMALL_DELTA_BIN_UM = USABLE_UM[1]
 
 # replica: its servo sets gm_rep = 1 / (N R1) with N = 40 on the 30 Hz range;
-# R1 is four res_high_po_0p35 units of l = 2510 um, 10.05 Mohm at tt
+# R1 is four res_high_po_0p35 units of l = 2510 um, 10.05 Mohm at tt. Its
+# strings are four times wider and longer than its filter-equivalent unit,
+# so their gm against VDS follows the cells'.
 REPLICA_N_30 = 40
 R1_OHM = 10.05e6
+REPLICA_SCALE = 4
 
 NAMES = ["alpha1", "alpha2", "alpha3", "alpha4", "alpha5", "d", "b2", "b4"]
 
@@ -195,42 +206,40 @@ def in_bin(w, widths, values):
 
 
 def cell_g(wa, wc, gm_widths, gm_values):
-    """G per output side from the table: (gm_A - gm_C) / 2."""
-    return (in_bin(wa, gm_widths, gm_values) - in_bin(wc, gm_widths, gm_values)) / 2
+    """G per output side: A is two strings of wa, C one string of wc."""
+    return (2 * in_bin(wa, gm_widths, gm_values) - in_bin(wc, gm_widths, gm_values)) / 2
 
 
-def on_grid(wa, wc, g_target, g, low, top):
-    """The pair on the drawing grid next to (wa, wc) with the closest G."""
-    best = None
-    for i in range(-4, 5):
-        for j in range(-4, 5):
-            c = round(wc / GRID_UM + i) * GRID_UM
-            a = round(wa / GRID_UM + j) * GRID_UM
-            if c < low or a > top or a > 2 * c + 1e-9 or a <= c:
-                continue
-            error = abs(g(a, c) / g_target - 1)
-            if best is None or error < best[0] - 1e-4:
-                best = (error, a, c)
-    return best[1], best[2]
+def snap(w):
+    return round(w / GRID_UM) * GRID_UM
 
 
-def size_cell(g_target, gm_widths, gm_values):
-    """Widths of C and A in one bin, with the largest delta up to 1."""
+def size_unit(g_target, gm_widths, gm_values):
+    """Unit width of a delta = 1 cell (wa = wc), snapped to the grid and a usable bin."""
+    def g(w):
+        return cell_g(w, w, gm_widths, gm_values)
+
+    for low, top in USABLE_UM:
+        if g(low) <= g_target <= g(top):
+            w = optimize.brentq(lambda x: g(x) - g_target, low, top)
+            return min(max(snap(w), low), top)
+    # between two bins: the nearer usable edge
+    edges = [w for pair in USABLE_UM for w in pair]
+    return min(edges, key=lambda w: abs(g(w) / g_target - 1))
+
+
+def size_small_delta(g_target, gm_widths, gm_values):
+    """wa and wc in the small-delta bin for a G below the least delta = 1 cell."""
     def g(wa, wc):
         return cell_g(wa, wc, gm_widths, gm_values)
 
-    for low, top in USABLE_UM:
-        wc = low
-        if g(min(top, 2 * wc), wc) >= g_target:
-            wa = optimize.brentq(lambda w: g(w, wc) - g_target, wc, min(top, 2 * wc))
-        elif 2 * wc <= top and g(top, top / 2) >= g_target:
-            # delta capped at 1: grow both together
-            wc = optimize.brentq(lambda w: g(2 * w, w) - g_target, wc, top / 2)
-            wa = 2 * wc
-        else:
-            continue
-        return on_grid(wa, wc, g_target, g, low, top)
-    raise ValueError(f"no bin fits G = {g_target:.3e}")
+    wa, top = SMALL_DELTA_BIN_UM
+    if not g(wa, top) * (1 - 1e-9) <= g_target <= g(wa, wa):
+        raise ValueError(f"the small-delta bin does not fit G = {g_target:.3e}")
+    if g_target <= g(wa, top):
+        return wa, top
+    wc = optimize.brentq(lambda x: g(wa, x) - g_target, wa, top)
+    return wa, min(max(snap(wc), wa), top)
 
 
 def cells_of(theta):
@@ -246,42 +255,61 @@ def cells_of(theta):
     return cells
 
 
+def node_capacitance(theta, k, g_unit_min, g_small_min, cn=CN_F):
+    """Design Cn of each node: the base value, raised until every cell that
+    writes the node can be drawn at its least width."""
+    design = list(cn)
+    for name, coefficient, _, writes, _ in cells_of(theta):
+        least = g_small_min if name in SMALL_DELTA else g_unit_min
+        n = int(writes[1]) - 1
+        design[n] = max(design[n], least / (coefficient * k))
+    return design
+
+
 def size_filter(theta, tables, fc=FC_DESIGN_HZ, cn=CN_F):
     """Cell widths and node capacitors; a cell's G follows the node it writes."""
     gm_widths, gm_values = gm_table(os.path.join(tables, "triode_lvt_tt.csv"))
     cap_widths, cap_values = cap_table(os.path.join(tables, "gate_cap_lvt_tt.csv"))
     k = 2 * math.pi * fc / hs.W_PEAK
+    g_unit_min = cell_g(W_UNIT_MIN_UM, W_UNIT_MIN_UM, gm_widths, gm_values)
+    g_small_min = cell_g(*SMALL_DELTA_BIN_UM, gm_widths, gm_values)
+    design = node_capacitance(theta, k, g_unit_min, g_small_min, cn)
 
     sized = []
     for name, coefficient, reads, writes, sign in cells_of(theta):
-        g_target = coefficient * k * cn[int(writes[1]) - 1]
-        wa, wc = size_cell(g_target, gm_widths, gm_values)
+        g_target = coefficient * k * design[int(writes[1]) - 1]
+        if name in SMALL_DELTA and g_target < g_unit_min:
+            wa, wc = size_small_delta(g_target, gm_widths, gm_values)
+        else:
+            wa = wc = size_unit(g_target, gm_widths, gm_values)
         g = cell_g(wa, wc, gm_widths, gm_values)
-        gate = float(np.interp(wa, cap_widths, cap_values) + np.interp(wc, cap_widths, cap_values))
+        gate = float(2 * np.interp(wa, cap_widths, cap_values) + np.interp(wc, cap_widths, cap_values))
         sized.append(dict(name=name, coefficient=coefficient, reads=reads, writes=writes,
                           sign=sign, g_target=g_target, g=g, wa=wa, wc=wc,
-                          delta=wa / wc - 1, gate_per_side=gate))
+                          delta=2 * wa / wc - 1, gate_per_side=gate))
 
+    # replica strings at REPLICA_SCALE times the length carry 1/REPLICA_SCALE of
+    # the gm of the same width at the filter length
     g_replica = 1 / (REPLICA_N_30 * R1_OHM)
-    wa, wc = size_cell(g_replica, gm_widths, gm_values)
+    w = size_unit(g_replica * REPLICA_SCALE, gm_widths, gm_values)
     sized.append(dict(name="replica", coefficient=0.0, reads="ibias", writes="servo", sign=+1,
-                      g_target=g_replica, g=cell_g(wa, wc, gm_widths, gm_values), wa=wa, wc=wc,
-                      delta=wa / wc - 1, gate_per_side=0.0))
+                      g_target=g_replica, g=cell_g(w, w, gm_widths, gm_values) / REPLICA_SCALE,
+                      wa=w, wc=w, delta=1.0, gate_per_side=0.0))
 
     nodes = []
     for n in range(1, 7):
         node = f"x{n}"
         gate = sum(c["gate_per_side"] for c in sized if c["reads"] == node)
         load = CMFB_MIM_F + CMFB_GATE_F + WIRE_F + (LOAD_F if n == 6 else 0.0)
-        total = cn[n - 1] * SPEED_FACTOR
+        total = design[n - 1] * SPEED_FACTOR
         mim = total - (gate + load) / 2
         side = math.sqrt(mim / 2e-15)
         side = round(side / GRID_UM) * GRID_UM
         # the cmfb lead capacitors are MIM too, so they track R1 C like the node's own
         mim_share = (mim + CMFB_MIM_F / 2) / total
-        nodes.append(dict(node=node, cn=total, gate_per_side=gate, load_per_side=load,
-                          mim=mim, mim_side_um=side, gate_share=(gate + load) / 2 / total,
-                          mim_share=mim_share))
+        nodes.append(dict(node=node, cn_design=design[n - 1], cn=total, gate_per_side=gate,
+                          load_per_side=load, mim=mim, mim_side_um=side,
+                          gate_share=(gate + load) / 2 / total, mim_share=mim_share))
     return k, sized, nodes
 
 
@@ -306,7 +334,8 @@ def write_outputs(theta, error, k, sized, nodes, table_path, spice_path):
 
     with open(spice_path, "w") as handle:
         handle.write("* generated by aal/synth.py from H(s) and tables/; do not edit\n")
-        handle.write("* Delta-gm input widths (um) and node capacitor sides (um)\n")
+        handle.write("* Delta-gm input widths and string length (um), node capacitor sides (um)\n")
+        handle.write(f".param l_strings={L_UM:g} l_replica={REPLICA_SCALE * L_UM:g}\n")
         for c in sized:
             handle.write(f".param wa_{c['name']}={c['wa']:.3f} wc_{c['name']}={c['wc']:.3f}\n")
         for n in nodes:

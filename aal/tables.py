@@ -16,8 +16,8 @@ import numpy as np
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 LIB = os.path.join(PDK_ROOT, "sky130A/libs.tech/combined/sky130.lib.spice")
 
-# triode input stack: 7 segments of 20 um, as in the Delta-gm cell
-SEGMENTS = 7
+# triode input string: 8 segments of 20 um, as in the Delta-gm cell
+SEGMENTS = 8
 SEGMENT_L = 20.0
 # points on both sides of each model bin edge (0.55, 1.0 and 3.0 um); at ff the
 # kit refuses 0.545 to 0.55 um at L = 20 um (negative pclm)

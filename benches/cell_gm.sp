@@ -1,88 +1,52 @@
 Delta-gm cell: transconductance against VDS and temperature, effective delta
 
-.param vtune=0.025 ireg=0.4n vcstep=0 vcmfb0=0.4
-
-* supply and common mode
-vdd vdd 0 {vdd}
-xv1 v1 vcmd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xv2 v2 vcmd v1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xv3 v3 vcmd v2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xv4 v4 vcmd v3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xv5 v5 vcmd v4 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xv6 v6 vcmd v5 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xv7 vcmd vcmd v6 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-ivcm vcmd 0 10n
-ecm vcm 0 vcmd 0 1
-
-* vc from a replica half-cell whose drain sits at vdd - vtune, closed by an ideal amplifier
-vtop top 0 {vdd-vtune}
-xr2 mr vc top vdd sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xr3 mr mr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xr6 qr mr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xr7 gr vbnc qr 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr51 sr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xr52 gr vbp sr vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-vref vdd ref 1.0
-bvc vcb 0 v = max(0.2, min(v(vdd) - 0.2, v(ref) + 100*(v(ref) - v(gr))))
-.nodeset v(vcb)={vdd-vtune-0.75} v(gr)={vdd-1.0}
-* held by a long RC so that the replica loop is frozen in ac and transient runs
-rvc vcb vcf 1meg
-cvc vcf 0 1
-vcs vc vcf dc 0 pwl(0 0 4m 0 4.01m {vcstep})
-
-* vbp from a diode copy of the current-source unit
-xb1 b1 vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xb2 vbpr vbpr b1 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-ibp vbpr 0 {ireg}
-evbp vbp 0 vbpr 0 1
-
-vbnc vbnc 0 0.7
+.param wbig=1.3 wsmall=0.42 length=160
+.param vtune=0.025 vcstep=0
+.include benches/cell_fixture.spice
 
 * input, 1 V differential ac
 vip inp vcm dc 0 ac 0.5
 vin inn vcm dc 0 ac -0.5
 
-* cell under test, outputs held at vcm
-xg inp inn op on vc vbp vbnc vcmfb vdd 0 deltagm wa=1.0 wc=0.5 l=140
-vop op vcm 0
-von on vcm 0
-vcmfb vcmfb 0 {vcmfb0}
+* largest and smallest cells, outputs held at vcm
+xbig inp inn obp obn vc vbp vbn vbnc vcmfb vdd vdd 0 deltagm wa={wbig} wc={wbig} l={length}
+vbigp obp vcm 0
+vbign obn vcm 0
+xsmall inp inn osp osn vc vbp vbn vbnc vcmfb vdd vdd 0 deltagm wa={wsmall} wc={wsmall} l={length}
+vsmallp osp vcm 0
+vsmalln osn vcm 0
+vcmfb vcmfb 0 0.3
 
-* lone input stacks with ideal drains, the widths of the cell and a low-delta pair
+* lone strings with ideal drains: the two cell widths and a low-delta pair in one bin
 vdrain drain 0 {vdd-vtune}
 vgate gate vcm dc 0 ac 1
-vsa sa drain 0
-vsc sc drain 0
-vsw sw drain 0
-vsn sn drain 0
-xsa1 sa1 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsa2 sa2 gate sa1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsa3 sa3 gate sa2 vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsa4 sa4 gate sa3 vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsa5 sa5 gate sa4 vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsa6 sa6 gate sa5 vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsa7 sa gate sa6 vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsc1 sc1 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsc2 sc2 gate sc1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsc3 sc3 gate sc2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsc4 sc4 gate sc3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsc5 sc5 gate sc4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsc6 sc6 gate sc5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsc7 sc gate sc6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsw1 sw1 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsw2 sw2 gate sw1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsw3 sw3 gate sw2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsw4 sw4 gate sw3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsw5 sw5 gate sw4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsw6 sw6 gate sw5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsw7 sw gate sw6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsn1 sn1 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsn2 sn2 gate sn1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsn3 sn3 gate sn2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsn4 sn4 gate sn3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsn5 sn5 gate sn4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsn6 sn6 gate sn5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsn7 sn gate sn6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+vsbig sbig drain 0
+vssmall ssmall drain 0
+vswide swide drain 0
+xsbig1 sbig1 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wbig} l={length/8} ad={0.29*wbig} as={0.29*wbig} pd={2*(wbig+0.29)} ps={2*(wbig+0.29)}
+xsbig2 sbig2 gate sbig1 vdd sky130_fd_pr__pfet_01v8_lvt w={wbig} l={length/8} ad={0.29*wbig} as={0.29*wbig} pd={2*(wbig+0.29)} ps={2*(wbig+0.29)}
+xsbig3 sbig3 gate sbig2 vdd sky130_fd_pr__pfet_01v8_lvt w={wbig} l={length/8} ad={0.29*wbig} as={0.29*wbig} pd={2*(wbig+0.29)} ps={2*(wbig+0.29)}
+xsbig4 sbig4 gate sbig3 vdd sky130_fd_pr__pfet_01v8_lvt w={wbig} l={length/8} ad={0.29*wbig} as={0.29*wbig} pd={2*(wbig+0.29)} ps={2*(wbig+0.29)}
+xsbig5 sbig5 gate sbig4 vdd sky130_fd_pr__pfet_01v8_lvt w={wbig} l={length/8} ad={0.29*wbig} as={0.29*wbig} pd={2*(wbig+0.29)} ps={2*(wbig+0.29)}
+xsbig6 sbig6 gate sbig5 vdd sky130_fd_pr__pfet_01v8_lvt w={wbig} l={length/8} ad={0.29*wbig} as={0.29*wbig} pd={2*(wbig+0.29)} ps={2*(wbig+0.29)}
+xsbig7 sbig7 gate sbig6 vdd sky130_fd_pr__pfet_01v8_lvt w={wbig} l={length/8} ad={0.29*wbig} as={0.29*wbig} pd={2*(wbig+0.29)} ps={2*(wbig+0.29)}
+xsbig8 sbig gate sbig7 vdd sky130_fd_pr__pfet_01v8_lvt w={wbig} l={length/8} ad={0.29*wbig} as={0.29*wbig} pd={2*(wbig+0.29)} ps={2*(wbig+0.29)}
+xssmall1 ssmall1 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wsmall} l={length/8} ad={0.29*wsmall} as={0.29*wsmall} pd={2*(wsmall+0.29)} ps={2*(wsmall+0.29)}
+xssmall2 ssmall2 gate ssmall1 vdd sky130_fd_pr__pfet_01v8_lvt w={wsmall} l={length/8} ad={0.29*wsmall} as={0.29*wsmall} pd={2*(wsmall+0.29)} ps={2*(wsmall+0.29)}
+xssmall3 ssmall3 gate ssmall2 vdd sky130_fd_pr__pfet_01v8_lvt w={wsmall} l={length/8} ad={0.29*wsmall} as={0.29*wsmall} pd={2*(wsmall+0.29)} ps={2*(wsmall+0.29)}
+xssmall4 ssmall4 gate ssmall3 vdd sky130_fd_pr__pfet_01v8_lvt w={wsmall} l={length/8} ad={0.29*wsmall} as={0.29*wsmall} pd={2*(wsmall+0.29)} ps={2*(wsmall+0.29)}
+xssmall5 ssmall5 gate ssmall4 vdd sky130_fd_pr__pfet_01v8_lvt w={wsmall} l={length/8} ad={0.29*wsmall} as={0.29*wsmall} pd={2*(wsmall+0.29)} ps={2*(wsmall+0.29)}
+xssmall6 ssmall6 gate ssmall5 vdd sky130_fd_pr__pfet_01v8_lvt w={wsmall} l={length/8} ad={0.29*wsmall} as={0.29*wsmall} pd={2*(wsmall+0.29)} ps={2*(wsmall+0.29)}
+xssmall7 ssmall7 gate ssmall6 vdd sky130_fd_pr__pfet_01v8_lvt w={wsmall} l={length/8} ad={0.29*wsmall} as={0.29*wsmall} pd={2*(wsmall+0.29)} ps={2*(wsmall+0.29)}
+xssmall8 ssmall gate ssmall7 vdd sky130_fd_pr__pfet_01v8_lvt w={wsmall} l={length/8} ad={0.29*wsmall} as={0.29*wsmall} pd={2*(wsmall+0.29)} ps={2*(wsmall+0.29)}
+xswide1 swide1 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.54 l={length/8} ad=0.157 as=0.157 pd=1.66 ps=1.66
+xswide2 swide2 gate swide1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.54 l={length/8} ad=0.157 as=0.157 pd=1.66 ps=1.66
+xswide3 swide3 gate swide2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.54 l={length/8} ad=0.157 as=0.157 pd=1.66 ps=1.66
+xswide4 swide4 gate swide3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.54 l={length/8} ad=0.157 as=0.157 pd=1.66 ps=1.66
+xswide5 swide5 gate swide4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.54 l={length/8} ad=0.157 as=0.157 pd=1.66 ps=1.66
+xswide6 swide6 gate swide5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.54 l={length/8} ad=0.157 as=0.157 pd=1.66 ps=1.66
+xswide7 swide7 gate swide6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.54 l={length/8} ad=0.157 as=0.157 pd=1.66 ps=1.66
+xswide8 swide gate swide7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.54 l={length/8} ad=0.157 as=0.157 pd=1.66 ps=1.66
 
 .control
 * sources are altered rather than reset, because a reset restores the corner temperature
@@ -96,44 +60,35 @@ foreach temperature 0 27 70
     alter vtop dc = $&top
     alter vdrain dc = $&top
     ac dec 10 1 1k
-    let g = real((i(vop) - i(von))/2)
-    let gm_a = -real(i(vsa))
-    let gm_c = -real(i(vsc))
-    let gm_w = -real(i(vsw))
-    let gm_n = -real(i(vsn))
-    let g_na = 1e9*g[0]
-    let delta_cell = 2*g[0]/gm_c[0]
-    let delta_devices = gm_a[0]/gm_c[0] - 1
-    let delta_pair = gm_w[0]/gm_n[0] - 1
-    let phase = 180/pi*cph((i(vop) - i(von))/2)
-    let phase_lone = 180/pi*cph(-(i(vsa) - i(vsc))/2)
-    meas ac phase_30 find phase at=30
-    meas ac phase_120 find phase at=120
+    let lone_big = -real(i(vsbig)[0])
+    let lone_small = -real(i(vssmall)[0])
+    let lone_wide = -real(i(vswide)[0])
+    let delta_pair = 2*lone_small/lone_wide - 1
+    echo "delta_pair_0p42_0p54_{$mv}mv_{$temperature}c = $&delta_pair"
+    let phase_lone = 180/pi*cph(-i(vsbig))
     meas ac lone_30 find phase_lone at=30
     meas ac lone_120 find phase_lone at=120
-    echo "g_{$mv}mv_{$temperature}c_na_per_v = $&g_na"
-    echo "delta_cell_{$mv}mv_{$temperature}c = $&delta_cell"
-    echo "delta_devices_{$mv}mv_{$temperature}c = $&delta_devices"
-    echo "delta_pair_0p5_0p42_{$mv}mv_{$temperature}c = $&delta_pair"
-    echo "phase_30hz_{$mv}mv_{$temperature}c_deg = $&phase_30"
-    echo "phase_120hz_{$mv}mv_{$temperature}c_deg = $&phase_120"
     echo "phase_lone_30hz_{$mv}mv_{$temperature}c_deg = $&lone_30"
     echo "phase_lone_120hz_{$mv}mv_{$temperature}c_deg = $&lone_120"
-    if $temperature = 27
-      let outp_na = 1e9*real(i(vop)[0])
-      let outn_na = 1e9*real(i(von)[0])
-      echo "i_outp_{$mv}mv_na_per_v = $&outp_na"
-      echo "i_outn_{$mv}mv_na_per_v = $&outn_na"
-      let gm_per_um = 1e9*gm_c[0]/0.5
-      echo "triode_gm_per_um_{$mv}mv_na_per_v = $&gm_per_um"
+    foreach cell big small
+      let g = (i(v{$cell}p) - i(v{$cell}n))/2
+      let g_na = 1e9*real(g[0])
+      let delta = 2*real(g[0])/lone_{$cell}
+      let phase = 180/pi*cph(g)
+      meas ac phase_30 find phase at=30
+      meas ac phase_120 find phase at=120
+      echo "g_{$cell}_{$mv}mv_{$temperature}c_na_per_v = $&g_na"
+      echo "delta_{$cell}_{$mv}mv_{$temperature}c = $&delta"
+      echo "phase_{$cell}_30hz_{$mv}mv_{$temperature}c_deg = $&phase_30"
+      echo "phase_{$cell}_120hz_{$mv}mv_{$temperature}c_deg = $&phase_120"
     end
     if $mv = 25
-      let g25 = g[0]
+      let g25 = real(i(vbigp)[0] - i(vbign)[0])
       set g25 = "$&g25"
     end
     if $mv = 100
-      let ratio = g[0]/$g25
-      echo "ratio_100_25_{$temperature}c = $&ratio"
+      let ratio = real(i(vbigp)[0] - i(vbign)[0])/$g25
+      echo "ratio_big_100_25_{$temperature}c = $&ratio"
     end
   end
   op

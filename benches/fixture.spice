@@ -1,6 +1,9 @@
 * testbench fixture: filter with source impedances and output loads
 .include cells/aalwaveletfilter.spice
 
+* operating-point guesses, which save about a minute of gmin stepping per solve
+.include benches/nodeset.spice
+
 xdut inp inn outp outn vcm ibias range vdd 0 aalwaveletfilter
 
 * reference current from a source at vdd

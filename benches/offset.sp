@@ -1,30 +1,32 @@
 aalwaveletfilter output offset and centre frequencies of one mismatch sample
 .include benches/fixture.spice
 
-.param range_sel=0
 vdd vdd 0 {vdd}
-vrange range 0 dc {range_sel * vdd}
+vrsel rsel 0 dc 0
+brange range 0 v = v(vdd) * v(rsel)
 vsig sig 0 dc 0 ac 1
 bsrcp srcp 0 v = v(vcm) + v(sig) / 2
 bsrcn srcn 0 v = v(vcm) - v(sig) / 2
 
 .control
+save v(outp) v(outn)
+
+op
+let offset_mv = 1000 * (v(outp) - v(outn))
+echo "out_offset_30_mv = $&offset_mv"
 ac dec 50 2 1k
 let gain = abs(v(outp) - v(outn))
 let slope = deriv(gain)
 meas ac fc_30_hz when slope=0 fall=1
+
+* the range pin is a source, so the 120 Hz range needs no new netlist
+alter vrsel dc = 1
 op
 let offset_mv = 1000 * (v(outp) - v(outn))
-echo "out_offset_30_mv = $&offset_mv"
-
-alterparam range_sel=1
-reset
+echo "out_offset_120_mv = $&offset_mv"
 ac dec 50 2 1k
 let gain = abs(v(outp) - v(outn))
 let slope = deriv(gain)
 meas ac fc_120_hz when slope=0 fall=1
-op
-let offset_mv = 1000 * (v(outp) - v(outn))
-echo "out_offset_120_mv = $&offset_mv"
 .endc
 .end

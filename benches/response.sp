@@ -1,20 +1,16 @@
 aalwaveletfilter response on both ranges
 .include benches/fixture.spice
 
-.param range_sel=0 cm_offset=0
+.param cm_offset=0
 vdd vdd 0 {vdd}
-vrange range 0 dc {range_sel * vdd}
+vrsel rsel 0 dc 0
+brange range 0 v = v(vdd) * v(rsel)
 vsig sig 0 dc 0 ac 1
 bsrcp srcp 0 v = v(vcm) + {cm_offset} + v(sig) / 2
 bsrcn srcn 0 v = v(vcm) + {cm_offset} - v(sig) / 2
 
 .control
-* operating point for the datasheet
-op
-let vcm_v = v(vcm)
-let vtune_30_mv = 1000 * (v(vdd) - v(xdut.xcore.vtune_sel))
-echo "vcm_v = $&vcm_v"
-echo "vtune_30_mv = $&vtune_30_mv"
+save v(outp) v(outn)
 
 * centre frequency where the gain peaks
 ac dec 50 2 1k
@@ -27,11 +23,8 @@ let gain_db = db(peak_30)
 echo "gain_30_db = $&gain_db"
 set fc30 = "$&fc_30_hz"
 
-alterparam range_sel=1
-reset
-op
-let vtune_120_mv = 1000 * (v(vdd) - v(xdut.xcore.vtune_sel))
-echo "vtune_120_mv = $&vtune_120_mv"
+* the range pin is a source, so the 120 Hz range needs no new netlist
+alter vrsel dc = 1
 ac dec 50 2 1k
 let gain = abs(v(outp) - v(outn))
 let slope = deriv(gain)

@@ -1,5 +1,6 @@
 aalwaveletfilter stability: cmfb loops, VTUNE servo and drain regulation
 .include cells/aalwaveletfilter.spice
+.include benches/nodeset_core.spice
 
 * the core with each cmfb output apart from its sink line, so that a probe
 * can sit in the break
@@ -18,7 +19,7 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 xcore inp inn outp outn vcm ibias range cmfb1 cmfb2 cmfb3 cmfb4 cmfb5 cmfb6
-+ sink1 sink2 sink3 sink4 sink5 sink6 vdd 0 filter_core
++ sink1 sink2 sink3 sink4 sink5 sink6 vdd vdd vdd vdd vdd vdd 0 filter_core
 
 * Tian probes: a voltage source in each break and a current into its sink side
 vprobe1 sink1 cmfb1 dc 0 ac 0
@@ -35,6 +36,11 @@ iprobe5 0 sink5 dc 0 ac 0
 iprobe6 0 sink6 dc 0 ac 0
 
 .control
+save v(cmfb1) v(cmfb2) v(cmfb3) v(cmfb4) v(cmfb5) v(cmfb6)
++ v(sink1) v(sink2) v(sink3) v(sink4) v(sink5) v(sink6)
++ i(vprobe1) i(vprobe2) i(vprobe3) i(vprobe4) i(vprobe5) i(vprobe6)
++ v(vdd) v(xcore.vtune_sel) v(xcore.xb2.p) v(xcore.xb2.n) v(xcore.xb4.p) v(xcore.xb4.n)
+
 * cmfb loops, phase margin at the last unity crossing of the loop gain
 set cmfb_worst = 360
 foreach r 0 1

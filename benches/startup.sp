@@ -10,6 +10,10 @@ bsrcp srcp 0 v = v(vcm) + v(sig) / 2
 bsrcn srcn 0 v = v(vcm) - v(sig) / 2
 
 .control
+save v(vdd) v(xdut.xcore.vtune_sel) v(vcm) v(xdut.xcore.x1p) v(xdut.xcore.x1n)
++ v(xdut.xcore.x2p) v(xdut.xcore.x2n) v(xdut.xcore.x3p) v(xdut.xcore.x3n)
++ v(xdut.xcore.x4p) v(xdut.xcore.x4n) v(xdut.xcore.x5p) v(xdut.xcore.x5n) v(outp) v(outn)
+
 * final values from the operating point of each range, the state with the right
 * centre frequency. VTUNE is taken from vdd, so that its 2 % is 0.5 mV on the
 * 30 Hz range rather than 36 mV of a node voltage
@@ -38,6 +42,12 @@ foreach run 1 0
   else
     set first = $final0
     alter @vrsel[pwl] = [ 0 0 60m 0 ]
+    * On this range ngspice's default trtol of 7 takes long steps that need
+    * about 19 Newton iterations each, and read the settling 2.4 ms late
+    * against a run at reltol 1e-4, trtol 1 and 10 us steps. With trtol 1 the
+    * figure is within 0.3 ms of that run and costs about 40 % less. The 120 Hz
+    * ramp keeps the default, where trtol 1 takes three times as long.
+    option trtol=1
   end
   tran 50u 60m 0 50u
   let vt = v(vdd) - v(xdut.xcore.vtune_sel)
@@ -49,11 +59,16 @@ foreach run 1 0
   let cme = (v(xdut.xcore.x5p) + v(xdut.xcore.x5n)) / 2
   let cmf = (v(outp) + v(outn)) / 2
 
-  * count of signals outside 2 % of the range's final values, and the last
-  * time any was, from the start of the ramp
+  * Count of signals outside 2 % of the range's final values, or of state
+  * common modes more than 100 mV from vcm, and the last time any was, from
+  * the start of the ramp. The 100 mV test still holds where an operating
+  * point has itself latched with a state common mode away from vcm.
   let out = 0 * time
   foreach signal vt vcm cma cmb cmc cmd cme cmf
     let out = out + (abs($signal - {$first}.$signal) gt 0.02 * abs({$first}.$signal))
+  end
+  foreach signal cma cmb cmc cmd cme cmf
+    let out = out + (abs($signal - vcm) gt 0.1)
   end
   let late = 1000 * vecmax(time * (out gt 0))
   echo "settle_up_ms_range$run = $&late"

@@ -1,12 +1,12 @@
 aalwaveletfilter distortion at 30 Hz on the 30 Hz range
 .include benches/fixture.spice
 
-.param vin_pp=0.1
+.param vin_pp=0.1 cm_offset=0
 vdd vdd 0 {vdd}
 vrange range 0 dc 0
 vsig sig 0 sin(0 {vin_pp / 2} 30)
-bsrcp srcp 0 v = v(vcm) + v(sig) / 2
-bsrcn srcn 0 v = v(vcm) - v(sig) / 2
+bsrcp srcp 0 v = v(vcm) + {cm_offset} + v(sig) / 2
+bsrcn srcn 0 v = v(vcm) + {cm_offset} - v(sig) / 2
 
 .control
 set fourgridsize=1024

@@ -3,6 +3,6 @@
 
 .subckt aalwaveletfilter inp inn outp outn vcm ibias range vdd vss
 xcore inp inn outp outn vcm ibias range
-+ vcmfb1 vcmfb2 vcmfb3 vcmfb4 vcmfb5 vcmfb6 vcmfb1 vcmfb2 vcmfb3 vcmfb4 vcmfb5 vcmfb6 vdd vss
-+ filter_core
++ vcmfb1 vcmfb2 vcmfb3 vcmfb4 vcmfb5 vcmfb6 vcmfb1 vcmfb2 vcmfb3 vcmfb4 vcmfb5 vcmfb6
++ vdd vdd vdd vdd vdd vdd vss filter_core
 .ends aalwaveletfilter

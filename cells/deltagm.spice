@@ -1,81 +1,124 @@
 * Delta-gm transconductor with regulated triode drains
-* sink unit: per output, nfet_01v8 sink of four series w=5 l=20 segments (gate vcmfb) under an nfet_01v8 cascode of two series w=8 l=20 segments (gate vbnc, about 0.7 V)
-* regulation current: 0.4 nA per side from a pfet_01v8 source of two series w=20 l=20 segments on vbp, mirrored 1:1 into M2, 0.8 nA per side in all
 
-.subckt deltagm inp inn outp outn vc vbp vbnc vcmfb vdd vss wa=1 wc=0.5 l=140
+.subckt deltagm inp inn outp outn vc vbp vbn vbnc vcmfb vdd vddr vss wa=0.42 wc=0.42 l=160
 
-* input devices A and C on drain p
-xa1 a1 inp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/7} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xa2 a2 inp a1 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/7} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xa3 a3 inp a2 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/7} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xa4 a4 inp a3 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/7} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xa5 a5 inp a4 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/7} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xa6 a6 inp a5 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/7} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xa7 p inp a6 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/7} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xc1 c1 inn vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/7} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
-xc2 c2 inn c1 vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/7} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
-xc3 c3 inn c2 vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/7} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
-xc4 c4 inn c3 vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/7} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
-xc5 c5 inn c4 vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/7} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
-xc6 c6 inn c5 vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/7} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
-xc7 p inn c6 vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/7} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+* A, two strings on inp, and C on inn, into drain p
+xa1_1 a1_1 inp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
+xa1_2 a1_2 inp a1_1 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
+xa1_3 a1_3 inp a1_2 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
+xa1_4 a1_4 inp a1_3 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
+xa1_5 a1_5 inp a1_4 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
+xa1_6 a1_6 inp a1_5 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
+xa1_7 a1_7 inp a1_6 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
+xa1_8 p inp a1_7 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
+xa2_1 a2_1 inp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
+xa2_2 a2_2 inp a2_1 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
+xa2_3 a2_3 inp a2_2 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
+xa2_4 a2_4 inp a2_3 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
+xa2_5 a2_5 inp a2_4 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
+xa2_6 a2_6 inp a2_5 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
+xa2_7 a2_7 inp a2_6 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
+xa2_8 p inp a2_7 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
+xc_1 c_1 inn vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/8} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+xc_2 c_2 inn c_1 vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/8} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+xc_3 c_3 inn c_2 vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/8} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+xc_4 c_4 inn c_3 vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/8} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+xc_5 c_5 inn c_4 vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/8} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+xc_6 c_6 inn c_5 vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/8} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+xc_7 c_7 inn c_6 vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/8} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+xc_8 p inn c_7 vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/8} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
 
-* input devices B and D on drain n
-xb1 b1 inn vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/7} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xb2 b2 inn b1 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/7} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xb3 b3 inn b2 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/7} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xb4 b4 inn b3 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/7} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xb5 b5 inn b4 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/7} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xb6 b6 inn b5 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/7} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xb7 n inn b6 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/7} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xd1 d1 inp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/7} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
-xd2 d2 inp d1 vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/7} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
-xd3 d3 inp d2 vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/7} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
-xd4 d4 inp d3 vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/7} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
-xd5 d5 inp d4 vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/7} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
-xd6 d6 inp d5 vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/7} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
-xd7 n inp d6 vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/7} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+* B, two strings on inn, and D on inp, into drain n
+xb1_1 b1_1 inn vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
+xb1_2 b1_2 inn b1_1 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
+xb1_3 b1_3 inn b1_2 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
+xb1_4 b1_4 inn b1_3 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
+xb1_5 b1_5 inn b1_4 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
+xb1_6 b1_6 inn b1_5 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
+xb1_7 b1_7 inn b1_6 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
+xb1_8 n inn b1_7 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
+xb2_1 b2_1 inn vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
+xb2_2 b2_2 inn b2_1 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
+xb2_3 b2_3 inn b2_2 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
+xb2_4 b2_4 inn b2_3 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
+xb2_5 b2_5 inn b2_4 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
+xb2_6 b2_6 inn b2_5 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
+xb2_7 b2_7 inn b2_6 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
+xb2_8 n inn b2_7 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
+xd_1 d_1 inp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/8} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+xd_2 d_2 inp d_1 vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/8} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+xd_3 d_3 inp d_2 vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/8} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+xd_4 d_4 inp d_3 vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/8} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+xd_5 d_5 inp d_4 vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/8} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+xd_6 d_6 inp d_5 vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/8} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+xd_7 d_7 inp d_6 vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/8} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+xd_8 n inp d_7 vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/8} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
 
 * drain regulation, p side
-* M2 and the mirror are kept small although matching wants them large. The models give M2 a
-* source-to-drain transcapacitance of about 0.2 fF/um2, a right-half-plane zero at gm2/Cds, and
-* the mirror gate capacitance sets the second pole, so larger devices leave the loop unstable.
-xm2p mp vc p vdd sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ common gate, 200 um2
-xm3p mp mp vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror, pole near 80 krad/s
-xm6p qp mp vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror output
-xm7p gp vbnc qp vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, equal VDS in the mirror
-xm5p1 sp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 0.4 nA source, 800 um2
-xm5p2 gp vbp sp vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* M2 and its sink hold the drain at vc + VSG(M2), so they alone set the drain
+* matching. The second stage and M4 carry only the error, off that path.
+* xcf from the drain onto h puts a zero below crossover. It outweighs M2's own
+* source-to-drain transcapacitance (about 0.16 pF), whose zero would lie in the RHP.
+xm2p hp vc p vdd sky130_fd_pr__pfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ common gate, 1000 um2 for 0.19 mV of threshold sigma
+xm3p_1 hp_1 vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ M2 current, W/L of the vbn unit for 0.5 nA, 1000 um2
+xm3p_2 hp_2 vbn hp_1 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm3p_3 hp_3 vbn hp_2 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm3p_4 hp_4 vbn hp_3 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm3p_5 hp_5 vbn hp_4 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm3p_6 hp_6 vbn hp_5 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm3p_7 hp_7 vbn hp_6 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm3p_8 hp_8 vbn hp_7 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm3p_9 hp_9 vbn hp_8 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm3p_10 hp vbn hp_9 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcfp p hp p vdd sky130_fd_pr__pfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ gate on h, about 3.7 pF, its junctions on the drain so that they do not leak into h
+xm6p gp hp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second stage, offset divided by the M2 stage gain
+xm5p_1 m5p vbp vddr vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ second-stage load, the vbp unit at 0.4 nA
+xm5p_2 gp vbp m5p vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcgp vss gp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 70 fF, keeps crossover below the drain pole
 xm4p outn gp p vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ regulating device, drain is the output
-xccp vss gp vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ compensation, about 0.2 pF
 
 * drain regulation, n side
-xm2n mn vc n vdd sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ common gate, 200 um2
-xm3n mn mn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror, pole near 80 krad/s
-xm6n qn mn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror output
-xm7n gn vbnc qn vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, equal VDS in the mirror
-xm5n1 sn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 0.4 nA source, 800 um2
-xm5n2 gn vbp sn vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2n hn vc n vdd sky130_fd_pr__pfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ common gate, 1000 um2 for 0.19 mV of threshold sigma
+xm3n_1 hn_1 vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ M2 current, W/L of the vbn unit for 0.5 nA, 1000 um2
+xm3n_2 hn_2 vbn hn_1 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm3n_3 hn_3 vbn hn_2 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm3n_4 hn_4 vbn hn_3 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm3n_5 hn_5 vbn hn_4 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm3n_6 hn_6 vbn hn_5 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm3n_7 hn_7 vbn hn_6 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm3n_8 hn_8 vbn hn_7 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm3n_9 hn_9 vbn hn_8 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm3n_10 hn vbn hn_9 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcfn n hn n vdd sky130_fd_pr__pfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ gate on h, about 3.7 pF, its junctions on the drain so that they do not leak into h
+xm6n gn hn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second stage, offset divided by the M2 stage gain
+xm5n_1 m5n vbp vddr vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ second-stage load, the vbp unit at 0.4 nA
+xm5n_2 gn vbp m5n vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcgn vss gn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 70 fF, keeps crossover below the drain pole
 xm4n outp gn n vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ regulating device, drain is the output
-xccn vss gn vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ compensation, about 0.2 pF
 
 * output sinks
-xkp1 outp vbnc kp1 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink cascode, long for output resistance
-xkp2 kp1 vbnc kp vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsp1 kp vcmfb tp1 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink, 400 um2 for 0.5 % matching
-xsp2 tp1 vcmfb tp2 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xsp3 tp2 vcmfb tp3 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xsp4 tp3 vcmfb vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xkn1 outn vbnc kn1 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink cascode, long for output resistance
-xkn2 kn1 vbnc kn vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsn1 kn vcmfb tn1 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink, 400 um2 for 0.5 % matching
-xsn2 tn1 vcmfb tn2 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xsn3 tn2 vcmfb tn3 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xsn4 tn3 vcmfb vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xkp_1 outp vbnc kp_1 vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, 80 um long for 400 Gohm at 70 C
+xkp_2 kp_1 vbnc kp_2 vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xkp_3 kp_2 vbnc kp_3 vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xkp_4 kp_3 vbnc kp vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsp_1 tp_1 vcmfb vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink, 400 um2 for 0.5 %, long for output resistance; more gate area on vcmfb breaks the cmfb loops
+xsp_2 tp_2 vcmfb tp_1 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsp_3 tp_3 vcmfb tp_2 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsp_4 kp vcmfb tp_3 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xkn_1 outn vbnc kn_1 vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, 80 um long for 400 Gohm at 70 C
+xkn_2 kn_1 vbnc kn_2 vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xkn_3 kn_2 vbnc kn_3 vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xkn_4 kn_3 vbnc kn vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsn_1 tn_1 vcmfb vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink, 400 um2 for 0.5 %, long for output resistance; more gate area on vcmfb breaks the cmfb loops
+xsn_2 tn_2 vcmfb tn_1 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsn_3 tn_3 vcmfb tn_2 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsn_4 kn vcmfb tn_3 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * wire-load estimates
 cwp p vss 10f
 cwn n vss 10f
+cwhp hp vss 5f
+cwhn hn vss 5f
 cwgp gp vss 5f
 cwgn gn vss 5f
 .ends deltagm

@@ -1,35 +1,50 @@
 * aalwaveletfilter core: ladder, node capacitors, cmfb and bias, with each cmfb output apart from its sink line
 .include ladder_sizes.spice
 
+* each block group has its own supply pin, so that a bench can read its current
 .subckt filter_core inp inn outp outn vcm ibias range
-+ cmfb1 cmfb2 cmfb3 cmfb4 cmfb5 cmfb6 sink1 sink2 sink3 sink4 sink5 sink6 vdd vss
++ cmfb1 cmfb2 cmfb3 cmfb4 cmfb5 cmfb6 sink1 sink2 sink3 sink4 sink5 sink6
++ vdd_stack vdd_reg vdd_cmfb vdd_bias vdd_vcgen vdd_divider vss
 
 * bias; the replica cell sits across R1 and its outn is its own sink diode
-xbias ibias replica_in replica_outp replica_outn range vtune_m vc vcm vbp vbnc vbcm vbn vdd vss
-+ replica_bias
-xreplica ibias replica_in replica_outp replica_outn vc vbp vbnc replica_outn vdd vss deltagm
-+ wa={wa_replica} wc={wc_replica}
-xdivider vtune_m range vtune_sel vdd vss range_divider
-xvcgen vtune_sel vc vbp vbn vbnc vdd vss vcgen
+xbias ibias replica_in replica_outp replica_outn range vtune_m vc vcm vbp vbnc vbcm vbn
++ vdd_bias vss replica_bias
+xreplica ibias replica_in replica_outp replica_outn vc vbp vbn vbnc replica_outn vdd_bias vdd_bias
++ vss replica_cell
+xdivider vtune_m range vtune_sel vdd_divider vss range_divider
+xvcgen vtune_sel vc vbp vbn vbnc vdd_vcgen vss vcgen
 
 * couplings: alpha_k forward reads x_k into x_k+1, backward reads x_k+1 into x_k inverted
-xalpha1f x1p x1n x2p x2n vc vbp vbnc sink2 vdd vss deltagm wa={wa_alpha1f} wc={wc_alpha1f}
-xalpha1b x2p x2n x1n x1p vc vbp vbnc sink1 vdd vss deltagm wa={wa_alpha1b} wc={wc_alpha1b}
-xalpha2f x2p x2n x3p x3n vc vbp vbnc sink3 vdd vss deltagm wa={wa_alpha2f} wc={wc_alpha2f}
-xalpha2b x3p x3n x2n x2p vc vbp vbnc sink2 vdd vss deltagm wa={wa_alpha2b} wc={wc_alpha2b}
-xalpha3f x3p x3n x4p x4n vc vbp vbnc sink4 vdd vss deltagm wa={wa_alpha3f} wc={wc_alpha3f}
-xalpha3b x4p x4n x3n x3p vc vbp vbnc sink3 vdd vss deltagm wa={wa_alpha3b} wc={wc_alpha3b}
-xalpha4f x4p x4n x5p x5n vc vbp vbnc sink5 vdd vss deltagm wa={wa_alpha4f} wc={wc_alpha4f}
-xalpha4b x5p x5n x4n x4p vc vbp vbnc sink4 vdd vss deltagm wa={wa_alpha4b} wc={wc_alpha4b}
-xalpha5f x5p x5n outp outn vc vbp vbnc sink6 vdd vss deltagm wa={wa_alpha5f} wc={wc_alpha5f}
-xalpha5b outp outn x5n x5p vc vbp vbnc sink5 vdd vss deltagm wa={wa_alpha5b} wc={wc_alpha5b}
+xalpha1f x1p x1n x2p x2n vc vbp vbn vbnc sink2 vdd_stack vdd_reg vss deltagm
++ wa={wa_alpha1f} wc={wc_alpha1f} l={l_strings}
+xalpha1b x2p x2n x1n x1p vc vbp vbn vbnc sink1 vdd_stack vdd_reg vss deltagm
++ wa={wa_alpha1b} wc={wc_alpha1b} l={l_strings}
+xalpha2f x2p x2n x3p x3n vc vbp vbn vbnc sink3 vdd_stack vdd_reg vss deltagm
++ wa={wa_alpha2f} wc={wc_alpha2f} l={l_strings}
+xalpha2b x3p x3n x2n x2p vc vbp vbn vbnc sink2 vdd_stack vdd_reg vss deltagm
++ wa={wa_alpha2b} wc={wc_alpha2b} l={l_strings}
+xalpha3f x3p x3n x4p x4n vc vbp vbn vbnc sink4 vdd_stack vdd_reg vss deltagm
++ wa={wa_alpha3f} wc={wc_alpha3f} l={l_strings}
+xalpha3b x4p x4n x3n x3p vc vbp vbn vbnc sink3 vdd_stack vdd_reg vss deltagm
++ wa={wa_alpha3b} wc={wc_alpha3b} l={l_strings}
+xalpha4f x4p x4n x5p x5n vc vbp vbn vbnc sink5 vdd_stack vdd_reg vss deltagm
++ wa={wa_alpha4f} wc={wc_alpha4f} l={l_strings}
+xalpha4b x5p x5n x4n x4p vc vbp vbn vbnc sink4 vdd_stack vdd_reg vss deltagm
++ wa={wa_alpha4b} wc={wc_alpha4b} l={l_strings}
+xalpha5f x5p x5n outp outn vc vbp vbn vbnc sink6 vdd_stack vdd_reg vss deltagm
++ wa={wa_alpha5f} wc={wc_alpha5f} l={l_strings}
+xalpha5b outp outn x5n x5p vc vbp vbn vbnc sink5 vdd_stack vdd_reg vss deltagm
++ wa={wa_alpha5b} wc={wc_alpha5b} l={l_strings}
 
 * damping on x6
-xd outp outn outn outp vc vbp vbnc sink6 vdd vss deltagm wa={wa_d} wc={wc_d}
+xd outp outn outn outp vc vbp vbn vbnc sink6 vdd_stack vdd_reg vss deltagm
++ wa={wa_d} wc={wc_d} l={l_strings}
 
 * inputs, inverted so that the output follows +H(s)
-xb2 inp inn x2n x2p vc vbp vbnc sink2 vdd vss deltagm wa={wa_b2} wc={wc_b2}
-xb4 inp inn x4n x4p vc vbp vbnc sink4 vdd vss deltagm wa={wa_b4} wc={wc_b4}
+xb2 inp inn x2n x2p vc vbp vbn vbnc sink2 vdd_stack vdd_reg vss deltagm
++ wa={wa_b2} wc={wc_b2} l={l_strings}
+xb4 inp inn x4n x4p vc vbp vbn vbnc sink4 vdd_stack vdd_reg vss deltagm
++ wa={wa_b4} wc={wc_b4} l={l_strings}
 
 * node capacitors, sized with the gates that read each node
 xcap1 x1p x1n sky130_fd_pr__cap_mim_m3_1 w={mim_x1} l={mim_x1}
@@ -40,12 +55,12 @@ xcap5 x5p x5n sky130_fd_pr__cap_mim_m3_1 w={mim_x5} l={mim_x5}
 xcap6 outp outn sky130_fd_pr__cap_mim_m3_1 w={mim_x6} l={mim_x6}
 
 * common mode
-xcmfb1 x1p x1n vcm cmfb1 vbcm vdd vss cmfb
-xcmfb2 x2p x2n vcm cmfb2 vbcm vdd vss cmfb
-xcmfb3 x3p x3n vcm cmfb3 vbcm vdd vss cmfb
-xcmfb4 x4p x4n vcm cmfb4 vbcm vdd vss cmfb
-xcmfb5 x5p x5n vcm cmfb5 vbcm vdd vss cmfb
-xcmfb6 outp outn vcm cmfb6 vbcm vdd vss cmfb
+xcmfb1 x1p x1n vcm cmfb1 vbcm vdd_cmfb vss cmfb
+xcmfb2 x2p x2n vcm cmfb2 vbcm vdd_cmfb vss cmfb
+xcmfb3 x3p x3n vcm cmfb3 vbcm vdd_cmfb vss cmfb
+xcmfb4 x4p x4n vcm cmfb4 vbcm vdd_cmfb vss cmfb
+xcmfb5 x5p x5n vcm cmfb5 vbcm vdd_cmfb vss cmfb
+xcmfb6 outp outn vcm cmfb6 vbcm vdd_cmfb vss cmfb
 
 * wire-load estimates, state nodes run across the cell array
 cw1p x1p vss 20f

@@ -2,23 +2,35 @@
 
 .subckt vcgen vtune_sel vc vbp vbn vbnc vdd vss
 
-* replica half-cell; a bias source stands in for the input devices, and the
+* replica half-cell; a bias source stands in for the input strings, and the
 * regulation devices are those of a deltagm side, so drain sits where the
 * cells' drain nodes sit for the same vc
-* the feed must exceed the M2 current even at 14 mV across it (ss_cold)
-xfeed drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=20 ad=10.2 as=10.2 pd=70.6 ps=70.6
-xm2 mirror vc drain vdd sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm3 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm6 mirror_out mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm7 regulate vbnc mirror_out vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the feed must exceed the M2 current of about 0.6 nA even at 14 mV across it (ss_cold)
+xfeed1 drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=20 ad=10.2 as=10.2 pd=70.6 ps=70.6
+xfeed2 drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=20 ad=10.2 as=10.2 pd=70.6 ps=70.6
+xm2 replica_h vc drain vdd sky130_fd_pr__pfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm3_1 replica_h_1 vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm3_2 replica_h_2 vbn replica_h_1 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm3_3 replica_h_3 vbn replica_h_2 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm3_4 replica_h_4 vbn replica_h_3 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm3_5 replica_h_5 vbn replica_h_4 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm3_6 replica_h_6 vbn replica_h_5 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm3_7 replica_h_7 vbn replica_h_6 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm3_8 replica_h_8 vbn replica_h_7 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm3_9 replica_h_9 vbn replica_h_8 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm3_10 replica_h vbn replica_h_9 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcf drain replica_h drain vdd sky130_fd_pr__pfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xm6 regulate replica_h vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm5a m5_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm5b regulate vbp m5_mid vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcg vss regulate vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm4 vss regulate drain vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcompensate vss regulate vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* amplifier, drain against vtune_sel, 2 nA tail
-xtail1 tail_mid vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail2 tail vbn tail_mid vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* amplifier, drain against vtune_sel. Its 8 nA tail sets how fast vc follows
+* through the gates of every M2 (about 30000 um2); at 2 nA the VTUNE servo rang
+* on the 30 Hz range
+xtail1 tail_mid vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtail2 tail vbn tail_mid vss sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xina side_a drain tail vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinb side_b vtune_sel tail vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * lvt loads keep the input pair saturated with its gates near vdd
@@ -65,5 +77,7 @@ xvtune_hold vtune_sel vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * wire-load estimates
 cwvc vc vss 100f
-cwdrain drain vss 5f
+cwdrain drain vss 10f
+cwh replica_h vss 5f
+cwregulate regulate vss 5f
 .ends vcgen

@@ -152,6 +152,174 @@ Start-up latch at ff_hot
    common-mode cancellation in the cells or a limit on the common-mode
    swing, and stands open in ``signoff/pending``.
 
+Second cut
+----------
+
+The second cut was driven by mismatch. Every figure below is from the
+schematic, and the one-cell figures come from benches ``cell_*`` with the
+cell's bias held by the bench fixture.
+
+Trade study of the regulation loop
+   Each option was run on the smallest α cell (wa = wc = 0.42 um,
+   l = 160 um) at tt, 30 samples of bench ``cell_mismatch``. δ is the
+   drain-to-drain regulation mismatch and the offset is the input-referred
+   offset of the cell, both as sigma.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Option
+        - δ (mV)
+        - Offset (mV)
+        - Regulation current per side (nA)
+      * - First cut: M2 of 200 um\ :sup:`2` into a small NMOS mirror
+        - about 1.5
+        - not run at Δ = 1
+        - 0.8
+      * - M2 of 500 um\ :sup:`2` set by a 1000 um\ :sup:`2` sink, NMOS
+          common-source second stage
+        - 0.259 and 0.360 (two draws)
+        - 10.2 (second draw)
+        - 1.0
+      * - M2 of 1000 um\ :sup:`2`, same sink and second stage (kept)
+        - 0.264
+        - 7.77
+        - 1.0
+
+   Any change to the device list reshuffles the mismatch draws, which is why
+   the 500 um\ :sup:`2` option gave two figures. The node table of the
+   synthesis (``tables/ladder.csv``) gives the MIM share of every node, the
+   cmfb lead capacitors included: 52 % on x6, which carries the 1 pF output
+   load, and 72 to 95 % on x1 to x5.
+
+Miller compensation of the two-stage regulation
+   A Miller capacitor across the second stage put a right-half-plane zero at
+   gm6/Cc next to crossover, because both stages run near 0.5 nA. The margin
+   was 24° at 25 mV and −94° at 100 mV on the largest cell (tt, loop-gain
+   copy of the cell). A MOS capacitor of about 3.7 pF from the drain onto
+   M2's drain node puts a left-half-plane zero below crossover instead, for
+   56 to 71° on both cells, both ranges, at tt, ss_cold and ff_hot.
+
+M2 transcapacitance
+   M2's source-to-drain transcapacitance (0.16 pF at 1000 um\ :sup:`2`) is
+   swamped by that capacitor. Cancelling or doubling it in the model moves
+   the margin by at most 0.5° on the largest cell on both ranges (tt).
+   Without the capacitor the loop is unstable.
+
+Leakage of the compensation capacitor
+   An NMOS capacitor with its source and drain on M2's drain node leaked
+   5 pA of junction current into that node at 70 C, which moved the drains
+   by 0.3 mV at ff_hot. The capacitor is now a PMOS device with its gate on
+   that node and its junctions on the regulated drain.
+
+Output resistance at 100 mV
+   With 1600 um\ :sup:`2` sinks the first cascodes left the sink about
+   0.09 V of headroom at 27 nA, and the output resistance was 315 to
+   323 GΩ at 70 C (bench ``cell_rout``, tt) against 400 GΩ. A cascode of
+   four w = 20, l = 20 um segments gives 417 to 658 GΩ at 70 C (tt, ss_cold,
+   ff_hot).
+
+Input-step ringing
+   The 20 mV input step with 100 us edges reads 22 to 60 % of "ringing" on
+   the drain (bench ``cell_loop``, every corner), while a step of vc
+   overshoots by under 1 %. It is the loop's response to the gate-drain
+   feedthrough of the input strings during the ramp. Slower loops and Miller
+   variants did not lower it.
+
+Ideal common-mode loop in cell_rout
+   With a gain of 1e10 the operating point at ff_hot, 70 C and 25 mV fell
+   back to a transient and settled with the sinks pulling 1.7 uA
+   (0.14 GΩ). A gain of 1e9 converges at every corner.
+
+Replica drains against the cells' drains
+   The replica must hold its drains at exactly the cells' VDS, because a
+   1 mV difference is 5 % of gm on the 30 Hz range and 1 % on the 120 Hz
+   range. An M2 and M2 sink of the cells' W/L but other shapes (one
+   w = 100, l = 40 device, a sink of w = 10 segments) moved the ratio of the
+   centre frequencies to 3.85 (bench ``response``, tt), and a series-parallel
+   array of the cells' devices moved it to 4.11. The replica's M2 and sink
+   are now exact parallel copies of the cells' own, the drains agree within
+   2 uV, and the ratio is 3.9985 at tt.
+
+Test cell loading vcm
+   The first core bench held the test cell's outputs at vcm itself, so the
+   cell's output current flowed into the vcm diode, vcm rose to 1.32 V and
+   the test cell's M4 turned off. Its gm_ratio read 1.2 to 22. The outputs
+   are now held at a buffered copy of vcm (4.05 at tt, schematic).
+
+Centre frequency after the second cut
+   With the node capacitors sized as in the first cut the filter peaked at
+   25.15 Hz for a 28.5 Hz design (bench ``response``, tt), so the synthesis
+   factor on the node capacitance was lowered by 25.15/28.5.
+
+Sink gate area on vcmfb
+   The first second-cut sinks were 1600 um\ :sup:`2` each for 0.4 %
+   matching. That put four times the first cut's gate area on every vcmfb
+   line, so the lead capacitors divided the node's common mode onto the sink
+   gates four times more weakly. The cmfb loops of x2 to x4 read −16 to
+   −74° (bench ``stability``, tt) and the state common modes did not settle
+   after the supply ramp (bench ``startup``, ff_hot, both ranges, 60 ms).
+   The sinks are back to 400 um\ :sup:`2` (four w = 5, l = 20 um segments),
+   which costs about 1 mV of cell offset, and the loops read 37 to 82°
+   (same bench).
+
+Output resistance with the smaller sink
+   With the 400 um\ :sup:`2` sink the output resistance at 70 C on the
+   120 Hz range is 566 and 572 GΩ at tt and ff_hot but 314 GΩ at ss_cold
+   (bench ``cell_rout``), against 400 GΩ. A sink of w = 10, l = 40 um and
+   one of w = 5, l = 80 um gave the same 314 GΩ there, so the sink length
+   is not what limits it.
+
+Drawn M2 in halves
+   The replica's w = 50 um M2 devices were first drawn as two parallel
+   halves of w = 25 um. LVS merges them within 1 %, but the extracted
+   gm_ratio rose to 4.156 at tt and 4.166 at ss_cold (bench ``core``),
+   and a schematic with w = 25 um halves gave the same, so the halves are
+   not a faithful copy of the cells' M2. M2 is drawn whole, with tap columns
+   between the devices for latch-up.
+
+Netlist size and simulation time
+   The second cut has about 1900 devices against about 900 in the first.
+   The kit's continuous models make every device a subcircuit that holds its
+   binned model cards with instance-dependent parameters, and ngspice's
+   set-up time grows about as the square of the device count: 7.5 s for 500
+   nfet_01v8 instances and 70 s for 2000 on their own (ngspice 45, measured
+   on this machine). Every whole-filter deck pays about 80 s
+   before its first analysis, so the decks no longer re-read the netlist
+   between ranges: the range pin is driven by a source that the control
+   script alters. An operating point from nothing takes about 5 950 Newton
+   iterations of gmin stepping (30 to 60 s). ``aal/nodeset.py`` writes the
+   tt operating point of the 30 Hz range as nodesets
+   (``benches/nodeset.spice``), which brings that solve to about 2 s; a
+   solve on the 120 Hz range or at another corner still takes the gmin
+   stepping.
+
+Common-mode coupling and the cancellation that was not built
+   A pseudo-differential cell moves its output common mode by its strings'
+   transconductance, (2+Δ)/Δ times 2G, so neighbouring nodes form a positive
+   common-mode loop that each node's cmfb must out-weigh. In proportion to
+   the cmfb's own pull, that coupling is about nU\ :sub:`T`/(V\ :sub:`GO` −
+   V\ :sub:`DS`/2) over the share of the node's common mode that the lead
+   capacitors put on the sink gates, because the sinks run in weak
+   inversion and carry the strings' current. Δ and G drop out. A copy of the
+   cell's common-mode current in extra sinks, as planned, lowers the
+   coupling and the sinks' current in the same proportion, so the balance
+   does not change unless the trimming sinks keep their current. It was not
+   built. The cut keeps the sink gate area on vcmfb small (400 um\ :sup:`2`
+   a sink) and loads vcmfb with 800 um\ :sup:`2` of gate inside each cmfb,
+   which lifted the worst loop from 37 to 48° (x1, bench ``stability``
+   loops alone, tt).
+
+VTUNE servo ringing
+   After the second cut the servo oscillated on the 30 Hz range: VTUNE
+   swung from 8 to 61 mV after a 10 % step of ibias and vc swung by 0.5 V
+   (whole filter, tt, schematic). vc now carries about 30000 um\ :sup:`2`
+   of M2 gates against about 6000 um\ :sup:`2` in the first cut, and the
+   2 nA amplifier of vcgen could no longer follow the servo. With an 8 nA
+   tail VTUNE settles with a 9.5 % excursion past its final value (same
+   run). Giving the replica the cells' loop speed instead of four times its
+   compensation did not fix it alone.
+
 Integration
 -----------
 

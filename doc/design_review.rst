@@ -4,7 +4,8 @@ Design review
 The plan of the filter was reviewed before design work by reviewers who had
 no part in it and worked from the requirements and the plan alone. They
 reported only faults they could show with a concrete case. A second reading
-of the plan and the specification later added two cases (R1 and R2 below).
+of the plan and the specification later added two cases (R1 and R2 below),
+and the plan of the second cut was reviewed in the same way (S1 to S5).
 The table keeps each finding with the fix taken and the test, bench or
 signoff row that covers it. Rows and benches named here are those of
 ``signoff/aalwaveletfilter.toml``.
@@ -139,3 +140,49 @@ Findings
      - rows cell_m4_on (bench ``cell_loop``), fc_30_cm_shift and
        fc_120_cm_shift; the impulse and thd runs stand in
        ``signoff/pending``
+   * - S1
+     - 120 Hz range at ff, 1.8 V, 27 C. Raising a node's C\ :sub:`n` so that
+       its smallest coupling fits the least unit width raises every cell
+       that writes the node, so the stack current does not fall with
+       Δ = 1 alone and supply_120 stays above its row.
+     - high
+     - The supply is found in the stacks: Δ = 1 in every α cell and in d,
+       so a stack draws 3 rather than (2+Δ)/Δ times its share, a common
+       string length of 160 um, x6 at the base 6 pF because its cells do
+       not bind, and b4 kept at a small Δ in the middle width bin. The
+       supply bench prints the current of each block.
+     - rows supply_30 and supply_120 at every corner, with the block
+       figures of bench ``supply``
+   * - S2
+     - tt, 30 Hz range. With G pinned at the least unit width the total
+       node capacitance grows to about 75 pF.
+     - low
+     - No gate on the total. The synthesis node table gives each node's
+       MIM, which stays far below the area budget.
+     - ``tables/ladder.csv``
+   * - S3
+     - Offset at tt, 30 Hz range. M2 of 200 um\ :sup:`2`, strings and sinks
+       at 0.5 % give about 22 mV at the output for δ = 0.5 mV.
+     - medium
+     - δ at most 0.4 mV: M2 of 500 um\ :sup:`2` whose current is set by a
+       1000 um\ :sup:`2` NMOS sink on vbn, a common-source second stage,
+       sinks of 1600 um\ :sup:`2` for 0.4 %.
+     - rows offset_30, offset_120, regulation_stability and the one-cell
+       rows of bench ``cell_mismatch``
+   * - S4
+     - tt, 30 Hz range. The replica's offset over V\ :sub:`R` spreads the
+       centre frequency by about 15 % sigma, so some parts leave the window.
+     - high
+     - The replica is its own fixed-size cell, sized for DC: strings four
+       times wider and longer than a filter unit, M2 and sinks larger, and
+       master and target units of four times the first cut's area.
+     - rows fc_30_mismatch and fc_120_mismatch (every sample) and the
+       replica row of bench ``cell_mismatch``
+   * - S5
+     - Supply ramp on the 120 Hz range at ss_cold and ff_hot. The positive
+       common-mode coupling of neighbouring nodes stays, so the state
+       common modes lock into an alternating pattern.
+     - high
+     - See the design notes, section Common-mode coupling.
+     - row startup at every corner, which counts a state common mode more
+       than 100 mV from vcm as unsettled

@@ -57,21 +57,56 @@ def test_sparse_ladder_fits_and_is_normalised():
     assert synth.impulse(*synth.ladder(theta), t) @ synth.target_response(t) > 0
 
 
-def test_cell_sizes_meet_their_coefficients():
+def sized_filter():
     theta, _, _ = synth.fit_sparse()
-    k, cells, nodes = synth.size_filter(theta, os.path.join(ROOT, "tables"))
+    return synth.size_filter(theta, os.path.join(ROOT, "tables"))
+
+
+def test_cell_sizes_meet_their_coefficients():
+    k, cells, nodes = sized_filter()
     assert k == pytest.approx(2 * np.pi * synth.FC_DESIGN_HZ / hs.W_PEAK)
     replica = next(c for c in cells if c["name"] == "replica")
     assert replica["g"] == pytest.approx(1 / (synth.REPLICA_N_30 * synth.R1_OHM), rel=0.02)
+    design = {n["node"]: n["cn_design"] for n in nodes}
     for cell in cells:
         if cell is replica:
             continue
-        cn = synth.CN_F[int(cell["writes"][1]) - 1]
-        assert cell["g_target"] == pytest.approx(cell["coefficient"] * k * cn)
-        # one drawing-grid step of (wa - wc) is about 0.03 nA/V
-        assert abs(cell["g"] - cell["g_target"]) < 0.02e-9, cell["name"]
-        assert 0.1 < cell["delta"] <= 1.0
+        assert cell["g_target"] == pytest.approx(cell["coefficient"] * k * design[cell["writes"]])
+        # one drawing-grid step of a unit width is about 0.02 nA/V
+        assert abs(cell["g"] - cell["g_target"]) < 0.025e-9, cell["name"]
+        assert cell["wa"] >= synth.W_UNIT_MIN_UM and cell["wc"] >= synth.W_UNIT_MIN_UM
         low, high = next(b for b in synth.USABLE_UM if b[0] <= cell["wc"] <= b[1])
         assert low <= cell["wa"] <= high, cell["name"]
     for node in nodes:
         assert node["mim_share"] >= 0.5, node["node"]
+        assert node["cn"] == pytest.approx(node["cn_design"] * synth.SPEED_FACTOR)
+
+
+def test_unit_strings_make_delta_exact():
+    _, cells, _ = sized_filter()
+    for cell in cells:
+        if cell["name"] in synth.SMALL_DELTA:
+            assert cell["wa"] == synth.SMALL_DELTA_BIN_UM[0]
+            assert 0.05 < cell["delta"] < 1.0, cell["name"]
+        else:
+            assert cell["wa"] == cell["wc"], cell["name"]
+            assert cell["delta"] == 1.0
+
+
+def test_nodes_rise_only_as_far_as_the_least_cell_needs():
+    k, cells, nodes = sized_filter()
+    for index, node in enumerate(nodes):
+        writers = [c for c in cells if c["writes"] == node["node"]]
+        at_least_width = [c for c in writers if c["name"] not in synth.SMALL_DELTA
+                          and c["wa"] == synth.W_UNIT_MIN_UM]
+        at_least_width += [c for c in writers if c["name"] in synth.SMALL_DELTA
+                           and c["wc"] == synth.SMALL_DELTA_BIN_UM[1]]
+        if node["cn_design"] > synth.CN_F[index] * (1 + 1e-9):
+            assert at_least_width, node["node"]
+
+
+def test_small_delta_outside_its_bin_fails():
+    gm_widths, gm_values = synth.gm_table(os.path.join(ROOT, "tables", "triode_lvt_tt.csv"))
+    least = synth.cell_g(*synth.SMALL_DELTA_BIN_UM, gm_widths, gm_values)
+    with pytest.raises(ValueError):
+        synth.size_small_delta(0.5 * least, gm_widths, gm_values)
