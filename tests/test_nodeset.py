@@ -6,7 +6,7 @@ import pytest
 
 from aal import nodeset
 
-CASE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "op_small.raw")
+CASE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "op_small_raw.txt")
 
 
 def test_raw_values_and_chain_nodes():
@@ -27,7 +27,7 @@ def test_core_names_drop_the_fixture_level():
 
 
 def test_garbled_raw_fails(tmp_path):
-    broken = tmp_path / "broken.raw"
+    broken = tmp_path / "broken_raw.txt"
     broken.write_text(open(CASE).read().replace("No. Variables: 6", "No. Variables: 9"))
     with pytest.raises((ValueError, IndexError)):
         nodeset.read_raw(broken)
