@@ -369,6 +369,31 @@ Start-up and range changes are slow to simulate
    the whole filter are left to a run outside CI, which is listed in
    ``signoff/pending``; the bias blocks alone settle them in 4 to 18 ms.
 
+Truncation error on the 30 Hz ramp
+   With ngspice's default trtol of 7 the supply ramp on the 30 Hz range took
+   long steps of about 19 Newton iterations each, and read 36.74 ms against
+   34.33 ms for a tight run (reltol 1e-4, trtol 1, 10 us steps, first cut,
+   tt). The start-up deck sets trtol = 1 for that ramp, which reads 34.05 ms
+   in less CPU time. On the 120 Hz ramp trtol = 1 was three times slower,
+   so that ramp keeps the default.
+
+Bias blocks without their load
+   The bias blocks alone, without the gates of the cells on their lines,
+   do not hold their operating point: VTUNE drifts by 16 and 142 % in
+   20 ms. Bench ``bias`` therefore loads each bias line with the cells' gate
+   area as capacitors.
+
+Second-cut corners
+   The clean-clone run of the second cut shows three faults not analysed
+   yet. At ff_hot the operating point of the 120 Hz range converges only
+   through ngspice's transient fallback and lands in a state that peaks at
+   558 Hz (benches ``response`` and ``impulse``). At ss_cold the 30 Hz
+   output carries a disturbance spread over every harmonic (bench ``thd``,
+   -8.8 dB). One offset sample of 30 reaches the same kind of state on the
+   120 Hz range (331 Hz). The start-up deck does not settle within 60 ms at
+   ss_cold and ff_hot, and the stability and start-up decks ran past their
+   time-outs at some corners. All stand in ``signoff/pending``.
+
 Bench times
    Wall-clock time of one bench at one corner on this 8-core machine while
    other simulations shared it (``signoff sim``): response 1.7 to 2.5

@@ -164,18 +164,23 @@ Findings
      - Offset at tt, 30 Hz range. M2 of 200 um\ :sup:`2`, strings and sinks
        at 0.5 % give about 22 mV at the output for δ = 0.5 mV.
      - medium
-     - δ at most 0.4 mV: M2 of 500 um\ :sup:`2` whose current is set by a
-       1000 um\ :sup:`2` NMOS sink on vbn, a common-source second stage,
-       sinks of 1600 um\ :sup:`2` for 0.4 %.
+     - δ at most 0.4 mV: M2 of 1000 um\ :sup:`2` whose current is set by a
+       1000 um\ :sup:`2` NMOS sink on vbn, and a common-source second stage
+       off the matching path (δ is 0.264 mV sigma, bench ``cell_mismatch``,
+       tt). The sinks stay at 400 um\ :sup:`2` (0.5 %), because larger ones
+       broke the cmfb loops (see the design notes).
      - rows offset_30, offset_120, regulation_stability and the one-cell
        rows of bench ``cell_mismatch``
    * - S4
      - tt, 30 Hz range. The replica's offset over V\ :sub:`R` spreads the
        centre frequency by about 15 % sigma, so some parts leave the window.
      - high
-     - The replica is its own fixed-size cell, sized for DC: strings four
-       times wider and longer than a filter unit, M2 and sinks larger, and
-       master and target units of four times the first cut's area.
+     - The replica is its own fixed-size cell: strings four times wider and
+       longer than a filter unit, M2 and its sink doubled as exact copies of
+       the cells' own, sinks of 3200 um\ :sup:`2`, and master and target
+       units of four times the first cut's area. Its output spreads by 5.2 %
+       sigma over mean at tt, just over the 5 % budget, and stands in
+       ``signoff/pending``.
      - rows fc_30_mismatch and fc_120_mismatch (every sample) and the
        replica row of bench ``cell_mismatch``
    * - S5
@@ -183,6 +188,9 @@ Findings
        common-mode coupling of neighbouring nodes stays, so the state
        common modes lock into an alternating pattern.
      - high
-     - See the design notes, section Common-mode coupling.
+     - Cancellation by copy sinks was analysed and not built, because it
+       lowers the coupling and the cmfb sinks' pull in the same proportion
+       (design notes, Common-mode coupling). The sinks on vcmfb stay small
+       and each cmfb loads vcmfb with 800 um\ :sup:`2` of gate.
      - row startup at every corner, which counts a state common mode more
        than 100 mV from vcm as unsettled

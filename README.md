@@ -30,33 +30,30 @@ aalwaveletfilter is a sixth-order gm-C filter for an implantable cardiac monitor
 
 ## Results
 
-Every figure comes from the schematic (estimated wire loads, junction areas on every device) in ngspice 45 with the kit's models, at tt (1.8 V, 27 C) unless a corner is named. Each was printed by `signoff sim signoff/aalwaveletfilter.toml BENCH --corner CORNER` on the design as committed here, and `signoff run` on a clean clone gave the same figures; the bench is named in the last column. Rows not yet met at every corner stand in `signoff/pending` with their figures.
+Figures come from `signoff run` of both configurations on a clean clone of the design as committed here (ngspice 45, the kit's models). Every whole-filter bench simulates the replica cell and the replica bias from their extracted layout (capacitance only) and the rest from the schematic with estimated wire loads. Rows not met stand in `signoff/pending` with their reasons; at this cut several corners are open.
 
-| row | limit | tt | ss_cold | ff_hot | unit | bench |
-|---|---|---|---|---|---|---|
-| fc_30 | 19.5 to 40.5 | 28.35 | 20.96 | 37.14 | Hz | response |
-| fc_120 | 78 to 162 | 115.6 | 85.1 | 154.0 | Hz | response |
-| fc_ratio | 3.84 to 4.16 | 4.077 | 4.062 | 4.146 | | response |
-| l2_error, function_tt | at most 15 | 6.98 | 4.39 | 10.79 | % | impulse |
-| thd_100mvpp | at most -36 | -75.4 | -77.2 | -72.5 | dB | thd |
-| thd_150mvpp (stretch) | at most -40 | -67.6 | | | dB | thd |
-| supply_30 at 1.8 V, 27 C | at most 220 | 187.7 | 178.6 | 206.4 | nA | supply |
-| supply_120 at 1.8 V, 27 C | at most 520 | 516.4 | 501.0 | 547.5 | nA | supply |
-| noise_30 (stretch) | at most 700 | 316.8 | | | uV/rtHz | noise |
-| offset_30, sigma of 30 samples | at most 30 | 109.4 | | | mV | offset |
-| offset_120, sigma of 30 samples | at most 30 | 31.1 | | | mV | offset |
-| cmfb_stability | at least 45 | 71.7 | 70.0 | 69.7 | deg | stability |
-| servo_stability | at most 20 | 0.011 | 0.005 | 0.018 | % | stability |
-| regulation_stability | at most 20 | 9.9 | 8.6 | 15.2 | % | stability |
-| startup (supply ramp on each range) | at most 50 | 37.4 | 60 (not settled) | 60 (not settled) | ms | startup |
+| row | limit | tt | ss_cold | ff_hot | unit |
+|---|---|---|---|---|---|
+| fc_30 | 19.5 to 40.5 | 28.38 | 19.68 | 38.33 | Hz |
+| fc_120 | 78 to 162 | 113.4 | 78.8 | 558 (open) | Hz |
+| fc_ratio | 3.84 to 4.16 | 3.995 | 4.004 | 14.56 (open) | |
+| l2_error, worse range | at most 15 | 6.87 | 8.65 | 16689 (open) | % |
+| thd_100mvpp | at most -36 | -92.1 | -8.8 (open) | -82.7 | dB |
+| thd_150mvpp (stretch) | at most -40 | -86.6 | | | dB |
+| supply_30 at 1.8 V, 27 C | at most 220 | 188.8 | 176.8 | 208.9 | nA |
+| supply_120 at 1.8 V, 27 C | at most 520 | 440.2 | 410.3 | 485.0 | nA |
+| noise_30 (stretch) | at most 700 | 75.0 | | | uV/rtHz |
+| offset_30, sigma of 30 samples | at most 30 | 8.41 | | | mV |
+| offset_120, sigma of 30 samples | at most 30 | 5.14 | | | mV |
+| fc_30 of every mismatch sample | 19.5 to 40.5 | 24.86 to 30.93 | | | Hz |
+| cmfb_stability | at least 45 | 46.6 | not finished | 31.3 (open) | deg |
+| servo_stability | at most 20 | 3.5 | not finished | not finished | % |
+| regulation_stability | at most 20 | 39.8 (open) | | | % |
+| core_gm_ratio, extracted core | 3.84 to 4.16 | 4.05 | 4.03 | 4.07 | |
 
-The servo figure is the excursion of VTUNE past its final value after a 10 % step of ibias, in % of that value, because VTUNE is designed not to follow ibias. The regulation figure is the swing of the input cells' drains past their final value after a 20 mV input step with 100 us edges, in % of the main excursion. The start-up figure is the time from the start of a 1 ms supply ramp until VTUNE (read as vdd − vtune_sel), vcm and every state common mode stay within 2 % of their operating-point values.
+The drawn core (replica cell 360 x 332 um, replica bias 448 x 306 um) is clean in Magic's and KLayout's DRC and matches its schematic in netgen; its configuration ends SIGNOFF PASS. The whole-filter configuration ends SIGNOFF FAIL until the pending list covers every open item and OPEN after that; the start-up and stability decks run into their time-outs at some corners, and the whole run takes about 85 minutes on 8 cores.
 
-The impulse response of the transistor filter against the best-fit H(s) at tt, and its frequency response on both ranges (bench runs at tt as above; drawn by `aal/plots.py`, which `make plots` runs):
-
-![impulse response](doc/impulse.png)
-
-![frequency response](doc/response.png)
+![layout of the drawn core](doc/layout.png)
 
 ## Use
 
