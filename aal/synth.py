@@ -303,8 +303,7 @@ def size_filter(theta, tables, fc=FC_DESIGN_HZ, cn=CN_F):
         load = CMFB_MIM_F + CMFB_GATE_F + WIRE_F + (LOAD_F if n == 6 else 0.0)
         total = design[n - 1] * SPEED_FACTOR
         mim = total - (gate + load) / 2
-        side = math.sqrt(mim / 2e-15)
-        side = round(side / GRID_UM) * GRID_UM
+        side = snap(math.sqrt(mim / 2e-15))
         # the cmfb lead capacitors are MIM too, so they track R1 C like the node's own
         mim_share = (mim + CMFB_MIM_F / 2) / total
         nodes.append(dict(node=node, cn_design=design[n - 1], cn=total, gate_per_side=gate,

@@ -110,3 +110,13 @@ def test_small_delta_outside_its_bin_fails():
     least = synth.cell_g(*synth.SMALL_DELTA_BIN_UM, gm_widths, gm_values)
     with pytest.raises(ValueError):
         synth.size_small_delta(0.5 * least, gm_widths, gm_values)
+
+
+def test_replica_cell_strings_have_the_synthesised_width():
+    _, cells, _ = sized_filter()
+    replica = next(c for c in cells if c["name"] == "replica")
+    with open(os.path.join(ROOT, "cells", "replica_cell.spice")) as handle:
+        strings = [line for line in handle if "pfet_01v8_lvt" in line]
+    assert len(strings) == 6 * 4 * synth.L_UM / 20.0
+    for line in strings:
+        assert f"w={replica['wa']:g} l=20 " in line, line
