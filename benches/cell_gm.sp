@@ -1,6 +1,7 @@
 Delta-gm cell: transconductance against VDS and temperature, effective delta
 
-.param wbig=1.3 wsmall=0.42 length=160
+.include cells/ladder_sizes.spice
+.param wbig={wa_d} wsmall={wa_alpha1f} length={l_strings}
 .param vtune=0.025 vcstep=0
 .include benches/cell_fixture.spice
 
@@ -9,10 +10,10 @@ vip inp vcm dc 0 ac 0.5
 vin inn vcm dc 0 ac -0.5
 
 * largest and smallest cells, outputs held at vcm
-xbig inp inn obp obn vc vbp vbn vbnc vcmfb vdd vdd 0 deltagm wa={wbig} wc={wbig} l={length}
+xbig inp inn obp obn vc vbp vbn vbnc vcmfb vdd vdd 0 deltagm_d
 vbigp obp vcm 0
 vbign obn vcm 0
-xsmall inp inn osp osn vc vbp vbn vbnc vcmfb vdd vdd 0 deltagm wa={wsmall} wc={wsmall} l={length}
+xsmall inp inn osp osn vc vbp vbn vbnc vcmfb vdd vdd 0 deltagm_alpha1f
 vsmallp osp vcm 0
 vsmalln osn vcm 0
 vcmfb vcmfb 0 0.3

@@ -1,6 +1,6 @@
 Delta-gm cell: drain regulation, loop step response and M4 headroom in the smallest cell
 
-.param wbig=1.3 wsmall=0.42 length=160
+.include cells/ladder_sizes.spice
 .param vtune=0.025 vstep=0 vcstep=0 vcmshift=0 vcmfb0=0.4
 .include benches/cell_fixture.spice
 
@@ -11,13 +11,13 @@ rip inp ipx 100k
 rin inn inx 100k
 
 * largest cell, its regulation sources apart so that their current can be read
-xbig inp inn obp obn vc vbp vbn vbnc vcmfb vdd vddr_big 0 deltagm wa={wbig} wc={wbig} l={length}
+xbig inp inn obp obn vc vbp vbn vbnc vcmfb vdd vddr_big 0 deltagm_d
 vddr_big vdd vddr_big 0
 vbigp obp vcm 0
 vbign obn vcm 0
 
 * smallest cell
-xsmall inp inn osp osn vc vbp vbn vbnc vcmfb vdd vdd 0 deltagm wa={wsmall} wc={wsmall} l={length}
+xsmall inp inn osp osn vc vbp vbn vbnc vcmfb vdd vdd 0 deltagm_alpha1f
 vsmallp osp vcm 0
 vsmalln osn vcm 0
 

@@ -1,6 +1,6 @@
 Delta-gm cell: drain regulation mismatch and input offset of the smallest alpha cell, 30 Hz range
 
-.param wsmall=0.42 length=160
+.include cells/ladder_sizes.spice
 .param vtune=0.025 vcstep=0
 .include benches/cell_fixture.spice
 
@@ -8,7 +8,7 @@ vip inp vcm dc 0
 vin inn vcm dc 0
 
 * outputs held at vcm
-xcell inp inn op on vc vbp vbn vbnc vcmfb vdd vdd 0 deltagm wa={wsmall} wc={wsmall} l={length}
+xcell inp inn op on vc vbp vbn vbnc vcmfb vdd vdd 0 deltagm_alpha1f
 vop op vcm 0
 von on vcm 0
 

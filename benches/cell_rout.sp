@@ -1,6 +1,6 @@
 Delta-gm cell: output resistance at 27 C and 70 C
 
-.param wbig=1.3 wsmall=0.42 length=160
+.include cells/ladder_sizes.spice
 .param vtune=0.025 vcstep=0
 .include benches/cell_fixture.spice
 
@@ -11,10 +11,10 @@ vip inp vcm 0
 vin inn vcm 0
 
 * largest and smallest cells, outputs held at vcm; 1 V ac on one output of each
-xbig inp inn obp obn vc vbp vbn vbnc vcmfb vdd vdd 0 deltagm wa={wbig} wc={wbig} l={length}
+xbig inp inn obp obn vc vbp vbn vbnc vcmfb vdd vdd 0 deltagm_d
 vobp obp vcm dc 0 ac 1
 vobn obn vcm 0
-xsmall inp inn osp osn vc vbp vbn vbnc vcmfb vdd vdd 0 deltagm wa={wsmall} wc={wsmall} l={length}
+xsmall inp inn osp osn vc vbp vbn vbnc vcmfb vdd vdd 0 deltagm_alpha1f
 vosp osp vcm dc 0 ac 1
 vosn osn vcm 0
 

@@ -28,8 +28,7 @@ cvbcm vbcm 0 5p
 ecm vcm_copy 0 vcm 0 1
 vip inp vcm_copy dc 0 ac 0.5
 vin inn vcm_copy dc 0 ac -0.5
-xtest inp inn outp outn vc vbp vbn vbnc replica_outn vdd vdd 0 deltagm
-+ wa={wa_d} wc={wc_d} l={l_strings}
+xtest inp inn outp outn vc vbp vbn vbnc replica_outn vdd vdd 0 deltagm_d
 vop outp vcm_copy 0
 von outn vcm_copy 0
 

@@ -1,7 +1,9 @@
 * testbench fixture: filter with source impedances and output loads
 .include cells/aalwaveletfilter.spice
 
-* operating-point guesses, which save about a minute of gmin stepping per solve
+* operating-point guesses, which save about a minute of gmin stepping per solve;
+* they follow range_sel, so a bench changes range with alterparam and reset
+.param range_sel=0
 .include benches/nodeset.spice
 
 xdut inp inn outp outn vcm ibias range vdd 0 aalwaveletfilter

@@ -4,8 +4,7 @@ aalwaveletfilter impulse response on both ranges
 * a short input pulse stands in for the impulse; the fit replays its exact shape
 .param cm_offset=0 pulse_at=5m pulse_width=1m pulse_amplitude=0.1
 vdd vdd 0 {vdd}
-vrsel rsel 0 dc 0
-brange range 0 v = v(vdd) * v(rsel)
+vrange range 0 dc {range_sel * vdd}
 vsig sig 0 pwl(0 0 {pulse_at} 0 {pulse_at + 10u} {pulse_amplitude}
 + {pulse_at + 10u + pulse_width} {pulse_amplitude} {pulse_at + 20u + pulse_width} 0)
 bsrcp srcp 0 v = v(vcm) + {cm_offset} + v(sig) / 2
@@ -16,9 +15,11 @@ save v(inp) v(inn) v(outp) v(outn)
 tran 20u 125m 0 20u
 wrdata impulse_30.txt v(inp)-v(inn) v(outp)-v(outn)
 
-* the 120 Hz range by its pin and a pulse four times shorter, on the same netlist
-alter vrsel dc = 1
-alter @vsig[pwl] = [ 0 0 1.25m 0 1.26m 0.1 1.51m 0.1 1.52m 0 ]
+* the 120 Hz range by its pin and a pulse four times shorter
+alterparam range_sel=1
+alterparam pulse_at=1.25m
+alterparam pulse_width=0.25m
+reset
 tran 5u 32m 0 5u
 wrdata impulse_120.txt v(inp)-v(inn) v(outp)-v(outn)
 .endc

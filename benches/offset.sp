@@ -2,8 +2,7 @@ aalwaveletfilter output offset and centre frequencies of one mismatch sample
 .include benches/fixture.spice
 
 vdd vdd 0 {vdd}
-vrsel rsel 0 dc 0
-brange range 0 v = v(vdd) * v(rsel)
+vrange range 0 dc {range_sel * vdd}
 vsig sig 0 dc 0 ac 1
 bsrcp srcp 0 v = v(vcm) + v(sig) / 2
 bsrcn srcn 0 v = v(vcm) - v(sig) / 2
@@ -19,8 +18,9 @@ let gain = abs(v(outp) - v(outn))
 let slope = deriv(gain)
 meas ac fc_30_hz when slope=0 fall=1
 
-* the range pin is a source, so the 120 Hz range needs no new netlist
-alter vrsel dc = 1
+* the 120 Hz range by its pin; the reset also picks the nodesets of that range
+alterparam range_sel=1
+reset
 op
 let offset_mv = 1000 * (v(outp) - v(outn))
 echo "out_offset_120_mv = $&offset_mv"

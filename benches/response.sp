@@ -3,8 +3,7 @@ aalwaveletfilter response on both ranges
 
 .param cm_offset=0
 vdd vdd 0 {vdd}
-vrsel rsel 0 dc 0
-brange range 0 v = v(vdd) * v(rsel)
+vrange range 0 dc {range_sel * vdd}
 vsig sig 0 dc 0 ac 1
 bsrcp srcp 0 v = v(vcm) + {cm_offset} + v(sig) / 2
 bsrcn srcn 0 v = v(vcm) + {cm_offset} - v(sig) / 2
@@ -23,8 +22,9 @@ let gain_db = db(peak_30)
 echo "gain_30_db = $&gain_db"
 set fc30 = "$&fc_30_hz"
 
-* the range pin is a source, so the 120 Hz range needs no new netlist
-alter vrsel dc = 1
+* the 120 Hz range by its pin; the reset also picks the nodesets of that range
+alterparam range_sel=1
+reset
 ac dec 50 2 1k
 let gain = abs(v(outp) - v(outn))
 let slope = deriv(gain)

@@ -4,12 +4,11 @@ aalwaveletfilter stability: cmfb loops, VTUNE servo and drain regulation
 
 * the core with each cmfb output apart from its sink line, so that a probe
 * can sit in the break
-.param ibias_step=0 vin_step=0
+.param ibias_step=0 vin_step=0 range_sel=0
 vdd vdd 0 {vdd}
 iref vdd ibias dc 10n pwl(0 10n 5m 10n 5.01m {10n + ibias_step})
 rref vdd ibias 10g
-vrsel rsel 0 dc 0 pwl(0 0 1 0)
-brange range 0 v = v(vdd) * v(rsel)
+vrange range 0 dc {range_sel * vdd}
 vsig sig 0 dc 0 pwl(0 0 2m 0 2.1m {vin_step})
 bsrcp srcp 0 v = v(vcm) + v(sig) / 2
 bsrcn srcn 0 v = v(vcm) - v(sig) / 2
@@ -43,8 +42,10 @@ save v(cmfb1) v(cmfb2) v(cmfb3) v(cmfb4) v(cmfb5) v(cmfb6)
 
 * cmfb loops, phase margin at the last unity crossing of the loop gain
 set cmfb_worst = 360
+* the range by its pin; the reset also picks the nodesets of that range
 foreach r 0 1
-  alter vrsel dc = $r
+  alterparam range_sel=$r
+  reset
   foreach k 1 2 3 4 5 6
     alter vprobe$k acmag = 1
     ac dec 20 0.1 1meg
@@ -73,9 +74,9 @@ echo "cmfb_pm_deg = $cmfb_worst"
 * follow ibias, so its excursion past the final value is read in % of that value
 set servo_worst = 0
 alterparam ibias_step=1n
-reset
 foreach r 0 1
-  alter @vrsel[pwl] = [ 0 $r 1 $r ]
+  alterparam range_sel=$r
+  reset
   tran 20u 30m 0 20u
   let vt = v(vdd) - v(xcore.vtune_sel)
   meas tran vt_before avg vt from=4m to=5m
@@ -93,7 +94,6 @@ foreach r 0 1
   end
 end
 alterparam ibias_step=0
-reset
 
 echo "servo_overshoot_pct = $servo_worst"
 
@@ -103,9 +103,9 @@ echo "servo_overshoot_pct = $servo_worst"
 * after the main excursion, in % of that excursion
 set regulation_worst = 0
 alterparam vin_step=0.02
-reset
 foreach r 0 1
-  alter @vrsel[pwl] = [ 0 $r 1 $r ]
+  alterparam range_sel=$r
+  reset
   tran 5u 6m 0 5u
   foreach cell b2 b4
     foreach side p n

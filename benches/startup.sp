@@ -3,7 +3,7 @@ aalwaveletfilter start-up from a supply ramp on each range
 
 * one supply ramp on each range, range 1 (the 120 Hz range) first
 vdd vdd 0 dc {vdd} pwl(0 0 1m {vdd})
-vrsel rsel 0 dc 1 pwl(0 1 60m 1)
+vrsel rsel 0 dc {range_sel}
 brange range 0 v = v(vdd) * v(rsel)
 vsig sig 0 dc 0
 bsrcp srcp 0 v = v(vcm) + v(sig) / 2
@@ -17,8 +17,10 @@ save v(vdd) v(xdut.xcore.vtune_sel) v(vcm) v(xdut.xcore.x1p) v(xdut.xcore.x1n)
 * final values from the operating point of each range, the state with the right
 * centre frequency. VTUNE is taken from vdd, so that its 2 % is 0.5 mV on the
 * 30 Hz range rather than 36 mV of a node voltage
+* the range by its pin; the reset also picks the nodesets of that range
 foreach r 1 0
-  alter vrsel dc = $r
+  alterparam range_sel=$r
+  reset
   op
   let vt = v(vdd) - v(xdut.xcore.vtune_sel)
   let vcm = v(vcm)
@@ -37,11 +39,12 @@ end
 
 set settle = 0
 foreach run 1 0
+  alterparam range_sel=$run
+  reset
   if $run eq 1
     set first = $final1
   else
     set first = $final0
-    alter @vrsel[pwl] = [ 0 0 60m 0 ]
     * On this range ngspice's default trtol of 7 takes long steps that need
     * about 19 Newton iterations each, and read the settling 2.4 ms late
     * against a run at reltol 1e-4, trtol 1 and 10 us steps. With trtol 1 the

@@ -1,58 +1,10 @@
-* Delta-gm transconductor with regulated triode drains
+* Delta-gm cell below its input strings: drain regulation and output sinks
 
-.subckt deltagm inp inn outp outn vc vbp vbn vbnc vcmfb vdd vddr vss wa=0.42 wc=0.42 l=160
-
-* A, two strings on inp, and C on inn, into drain p
-xa1_1 a1_1 inp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xa1_2 a1_2 inp a1_1 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xa1_3 a1_3 inp a1_2 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xa1_4 a1_4 inp a1_3 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xa1_5 a1_5 inp a1_4 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xa1_6 a1_6 inp a1_5 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xa1_7 a1_7 inp a1_6 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xa1_8 p inp a1_7 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xa2_1 a2_1 inp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xa2_2 a2_2 inp a2_1 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xa2_3 a2_3 inp a2_2 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xa2_4 a2_4 inp a2_3 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xa2_5 a2_5 inp a2_4 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xa2_6 a2_6 inp a2_5 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xa2_7 a2_7 inp a2_6 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xa2_8 p inp a2_7 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xc_1 c_1 inn vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/8} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
-xc_2 c_2 inn c_1 vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/8} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
-xc_3 c_3 inn c_2 vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/8} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
-xc_4 c_4 inn c_3 vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/8} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
-xc_5 c_5 inn c_4 vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/8} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
-xc_6 c_6 inn c_5 vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/8} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
-xc_7 c_7 inn c_6 vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/8} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
-xc_8 p inn c_7 vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/8} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
-
-* B, two strings on inn, and D on inp, into drain n
-xb1_1 b1_1 inn vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xb1_2 b1_2 inn b1_1 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xb1_3 b1_3 inn b1_2 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xb1_4 b1_4 inn b1_3 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xb1_5 b1_5 inn b1_4 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xb1_6 b1_6 inn b1_5 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xb1_7 b1_7 inn b1_6 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xb1_8 n inn b1_7 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xb2_1 b2_1 inn vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xb2_2 b2_2 inn b2_1 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xb2_3 b2_3 inn b2_2 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xb2_4 b2_4 inn b2_3 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xb2_5 b2_5 inn b2_4 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xb2_6 b2_6 inn b2_5 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xb2_7 b2_7 inn b2_6 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xb2_8 n inn b2_7 vdd sky130_fd_pr__pfet_01v8_lvt w={wa} l={l/8} ad={0.29*wa} as={0.29*wa} pd={2*(wa+0.29)} ps={2*(wa+0.29)}
-xd_1 d_1 inp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/8} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
-xd_2 d_2 inp d_1 vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/8} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
-xd_3 d_3 inp d_2 vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/8} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
-xd_4 d_4 inp d_3 vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/8} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
-xd_5 d_5 inp d_4 vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/8} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
-xd_6 d_6 inp d_5 vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/8} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
-xd_7 d_7 inp d_6 vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/8} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
-xd_8 n inp d_7 vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={l/8} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+* Each cell's strings are written by aal/synth.py into ladder_sizes.spice as
+* deltagm_NAME, with literal sizes. ngspice's set-up time grows as the square of
+* the number of kit lines that carry a {} expression, so the strings take none.
+* A string pair p (A and C) and n (B and D) lands on the ports of the same name.
+.subckt deltagm p n outp outn vc vbp vbn vbnc vcmfb vdd vddr vss
 
 * drain regulation, p side
 * M2 and its sink hold the drain at vc + VSG(M2), so they alone set the drain

@@ -15,36 +15,23 @@ xdivider vtune_m range vtune_sel vdd_divider vss range_divider
 xvcgen vtune_sel vc vbp vbn vbnc vdd_vcgen vss vcgen
 
 * couplings: alpha_k forward reads x_k into x_k+1, backward reads x_k+1 into x_k inverted
-xalpha1f x1p x1n x2p x2n vc vbp vbn vbnc sink2 vdd_stack vdd_reg vss deltagm
-+ wa={wa_alpha1f} wc={wc_alpha1f} l={l_strings}
-xalpha1b x2p x2n x1n x1p vc vbp vbn vbnc sink1 vdd_stack vdd_reg vss deltagm
-+ wa={wa_alpha1b} wc={wc_alpha1b} l={l_strings}
-xalpha2f x2p x2n x3p x3n vc vbp vbn vbnc sink3 vdd_stack vdd_reg vss deltagm
-+ wa={wa_alpha2f} wc={wc_alpha2f} l={l_strings}
-xalpha2b x3p x3n x2n x2p vc vbp vbn vbnc sink2 vdd_stack vdd_reg vss deltagm
-+ wa={wa_alpha2b} wc={wc_alpha2b} l={l_strings}
-xalpha3f x3p x3n x4p x4n vc vbp vbn vbnc sink4 vdd_stack vdd_reg vss deltagm
-+ wa={wa_alpha3f} wc={wc_alpha3f} l={l_strings}
-xalpha3b x4p x4n x3n x3p vc vbp vbn vbnc sink3 vdd_stack vdd_reg vss deltagm
-+ wa={wa_alpha3b} wc={wc_alpha3b} l={l_strings}
-xalpha4f x4p x4n x5p x5n vc vbp vbn vbnc sink5 vdd_stack vdd_reg vss deltagm
-+ wa={wa_alpha4f} wc={wc_alpha4f} l={l_strings}
-xalpha4b x5p x5n x4n x4p vc vbp vbn vbnc sink4 vdd_stack vdd_reg vss deltagm
-+ wa={wa_alpha4b} wc={wc_alpha4b} l={l_strings}
-xalpha5f x5p x5n outp outn vc vbp vbn vbnc sink6 vdd_stack vdd_reg vss deltagm
-+ wa={wa_alpha5f} wc={wc_alpha5f} l={l_strings}
-xalpha5b outp outn x5n x5p vc vbp vbn vbnc sink5 vdd_stack vdd_reg vss deltagm
-+ wa={wa_alpha5b} wc={wc_alpha5b} l={l_strings}
+xalpha1f x1p x1n x2p x2n vc vbp vbn vbnc sink2 vdd_stack vdd_reg vss deltagm_alpha1f
+xalpha1b x2p x2n x1n x1p vc vbp vbn vbnc sink1 vdd_stack vdd_reg vss deltagm_alpha1b
+xalpha2f x2p x2n x3p x3n vc vbp vbn vbnc sink3 vdd_stack vdd_reg vss deltagm_alpha2f
+xalpha2b x3p x3n x2n x2p vc vbp vbn vbnc sink2 vdd_stack vdd_reg vss deltagm_alpha2b
+xalpha3f x3p x3n x4p x4n vc vbp vbn vbnc sink4 vdd_stack vdd_reg vss deltagm_alpha3f
+xalpha3b x4p x4n x3n x3p vc vbp vbn vbnc sink3 vdd_stack vdd_reg vss deltagm_alpha3b
+xalpha4f x4p x4n x5p x5n vc vbp vbn vbnc sink5 vdd_stack vdd_reg vss deltagm_alpha4f
+xalpha4b x5p x5n x4n x4p vc vbp vbn vbnc sink4 vdd_stack vdd_reg vss deltagm_alpha4b
+xalpha5f x5p x5n outp outn vc vbp vbn vbnc sink6 vdd_stack vdd_reg vss deltagm_alpha5f
+xalpha5b outp outn x5n x5p vc vbp vbn vbnc sink5 vdd_stack vdd_reg vss deltagm_alpha5b
 
 * damping on x6
-xd outp outn outn outp vc vbp vbn vbnc sink6 vdd_stack vdd_reg vss deltagm
-+ wa={wa_d} wc={wc_d} l={l_strings}
+xd outp outn outn outp vc vbp vbn vbnc sink6 vdd_stack vdd_reg vss deltagm_d
 
 * inputs, inverted so that the output follows +H(s)
-xb2 inp inn x2n x2p vc vbp vbn vbnc sink2 vdd_stack vdd_reg vss deltagm
-+ wa={wa_b2} wc={wc_b2} l={l_strings}
-xb4 inp inn x4n x4p vc vbp vbn vbnc sink4 vdd_stack vdd_reg vss deltagm
-+ wa={wa_b4} wc={wc_b4} l={l_strings}
+xb2 inp inn x2n x2p vc vbp vbn vbnc sink2 vdd_stack vdd_reg vss deltagm_b2
+xb4 inp inn x4n x4p vc vbp vbn vbnc sink4 vdd_stack vdd_reg vss deltagm_b4
 
 * node capacitors, sized with the gates that read each node
 xcap1 x1p x1n sky130_fd_pr__cap_mim_m3_1 w={mim_x1} l={mim_x1}

@@ -36,3 +36,11 @@ def test_garbled_raw_fails(tmp_path):
 def test_no_voltages_fails():
     with pytest.raises(RuntimeError):
         nodeset.nodesets(["vdd#branch"], [1e-7])
+
+
+def test_range_moves_get_both_values():
+    names = ["v(xdut.xcore.vc)", "v(vcm)"]
+    lines = nodeset.nodesets(names, [1.05, 1.059], values_120=[0.936, 1.05905])
+    assert lines[0] == ".nodeset v(xdut.xcore.vc)={1.05+range_sel*(-0.114)}"
+    # a move within 0.1 mV keeps one value
+    assert lines[1] == ".nodeset v(vcm)=1.059"

@@ -120,3 +120,19 @@ def test_replica_cell_strings_have_the_synthesised_width():
     assert len(strings) == 6 * 4 * synth.L_UM / 20.0
     for line in strings:
         assert f"w={replica['wa']:g} l=20 " in line, line
+
+
+def test_cell_netlist_strings():
+    text = synth.cell_netlist("probe", 0.5, 0.63)
+    devices = [line.split() for line in text.splitlines() if "sky130_fd_pr__" in line]
+    assert len(devices) == 6 * 8 and "{" not in text
+    widths = {line[0][1:].split("_")[0]: line[6] for line in devices}
+    assert widths == {"a1": "w=0.500", "a2": "w=0.500", "c": "w=0.630",
+                      "b1": "w=0.500", "b2": "w=0.500", "d": "w=0.630"}
+    # A and C end on drain p, B and D on drain n; C reads inn, D reads inp
+    ends = {line[0][1:]: (line[1], line[2]) for line in devices if line[0].endswith("_8")}
+    assert ends == {"a1_8": ("p", "inp"), "a2_8": ("p", "inp"), "c_8": ("p", "inn"),
+                    "b1_8": ("n", "inn"), "b2_8": ("n", "inn"), "d_8": ("n", "inp")}
+    # each segment's source is the drain of the one before, from vdd
+    chain = [(line[1], line[3]) for line in devices if line[0].startswith("xc_")]
+    assert chain[0][1] == "vdd" and all(chain[k][1] == chain[k - 1][0] for k in range(1, 8))
