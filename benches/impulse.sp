@@ -12,7 +12,7 @@ bsrcn srcn 0 v = v(vcm) + {cm_offset} - v(sig) / 2
 
 .control
 save v(inp) v(inn) v(outp) v(outn)
-tran 20u 125m 0 20u
+tran 100u 125m 0 100u
 wrdata impulse_30.txt v(inp)-v(inn) v(outp)-v(outn)
 
 * the 120 Hz range by its pin and a pulse four times shorter
@@ -20,7 +20,7 @@ alterparam range_sel=1
 alterparam pulse_at=1.25m
 alterparam pulse_width=0.25m
 reset
-tran 5u 32m 0 5u
+tran 25u 32m 0 25u
 wrdata impulse_120.txt v(inp)-v(inn) v(outp)-v(outn)
 .endc
 .end

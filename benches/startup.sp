@@ -41,6 +41,9 @@ set settle = 0
 foreach run 1 0
   alterparam range_sel=$run
   reset
+  * ngspice takes a source's dc value for the transient's operating point, so
+  * the ramp would start from the powered state; from 0 V it starts unpowered
+  alter vdd dc = 0
   if $run eq 1
     set first = $final1
   else

@@ -186,26 +186,26 @@ xcompensation_high replica_outp vdd sky130_fd_pr__cap_mim_m3_1 w=58 l=58
 
 * vbp diode, five of the cells' regulation source units at 0.4 nA each; at 2 nA
 * vbp settles with its 180 pF of gates in about 3 ms
-xvbp1 vbp_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xvbp2 vbp vbp vbp_mid vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xvbp3 vbp_mid2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xvbp4 vbp vbp vbp_mid2 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xvbp5 vbp_mid3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xvbp6 vbp vbp vbp_mid3 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xvbp7 vbp_mid4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xvbp8 vbp vbp vbp_mid4 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xvbp9 vbp_mid5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xvbp10 vbp vbp vbp_mid5 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xvbp_sink1 vbp_sink1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xvbp_sink2 vbp vbn vbp_sink1 vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xvbp_sink3 vbp_sink2 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xvbp_sink4 vbp vbn vbp_sink2 vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xvbp_sink5 vbp_sink3 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xvbp_sink6 vbp vbn vbp_sink3 vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xvbp_sink7 vbp_sink4 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xvbp_sink8 vbp vbn vbp_sink4 vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xvbp_sink9 vbp_sink5 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xvbp_sink10 vbp vbn vbp_sink5 vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xvbp1 vbp_mid_1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xvbp2 vbp vbp vbp_mid_1 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xvbp3 vbp_mid_2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xvbp4 vbp vbp vbp_mid_2 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xvbp5 vbp_mid_3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xvbp6 vbp vbp vbp_mid_3 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xvbp7 vbp_mid_4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xvbp8 vbp vbp vbp_mid_4 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xvbp9 vbp_mid_5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xvbp10 vbp vbp vbp_mid_5 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xvbp_sink1 vbp_sink_1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xvbp_sink2 vbp vbn vbp_sink_1 vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xvbp_sink3 vbp_sink_2 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xvbp_sink4 vbp vbn vbp_sink_2 vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xvbp_sink5 vbp_sink_3 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xvbp_sink6 vbp vbn vbp_sink_3 vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xvbp_sink7 vbp_sink_4 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xvbp_sink8 vbp vbn vbp_sink_4 vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xvbp_sink9 vbp_sink_5 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xvbp_sink10 vbp vbn vbp_sink_5 vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * vbp start-up: vbp carries every regulation source gate, about 200 pF, so
 * while a copy of one vbp diode unit conducts under 0.7 of the unit current a

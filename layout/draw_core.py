@@ -16,6 +16,7 @@ LAYERS = {
     "lvtn": (125, 44), "boundary": (235, 4),
 }
 LABEL_MET2 = (69, 5)
+LABEL_MET1 = (68, 5)
 
 # Device sizes, (w, l) in um, that must equal the schematics. Keys are the
 # schematic instance names without their index. A device drawn in halves or
@@ -115,8 +116,8 @@ class Canvas:
         x, y = snap(x), snap(y)
         self.box(layer, x - half_x, y - half_y, x + half_x, y + half_y)
 
-    def label(self, text, x, y):
-        layer_number, texttype = LABEL_MET2
+    def label(self, text, x, y, layer=LABEL_MET2):
+        layer_number, texttype = layer
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer_number,
                                   texttype=texttype))
 
@@ -413,6 +414,10 @@ def draw_rows(canvas, rows, ports, min_tracks=0):
                 canvas.square("via1", spine_x[net], ty, 0.075)
                 spans.setdefault(net, []).append(ty)
             canvas.box("met1", min(xs) - HALF, ty - HALF, max(xs) + HALF, ty + HALF)
+            # A row's own nets keep their schematic names in the extraction too,
+            # so that the benches' nodesets reach them.
+            if net not in spine_x:
+                canvas.label(net, min(xs), ty, LABEL_MET1)
         base = channel + max(len(order), min_tracks) * PITCH + 0.8
 
     for net in spine_nets:
