@@ -11,7 +11,7 @@ bsrcn srcn 0 v = v(vcm) + {cm_offset} - v(sig) / 2
 .control
 set fourgridsize=1024
 * six periods, the last one analysed after the start-up transient
-tran 20u 200m 0 20u
+tran 50u 200m 0 50u
 fourier 30 v(outp)-v(outn)
 let thd_db = db(thd11 / 100)
 echo "thd_db = $&thd_db"
