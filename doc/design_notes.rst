@@ -280,19 +280,27 @@ Drawn M2 in halves
 
 Netlist size and simulation time
    The second cut has about 1900 devices against about 900 in the first.
-   The kit's continuous models make every device a subcircuit that holds its
-   binned model cards with instance-dependent parameters, and ngspice's
-   set-up time grows about as the square of the device count: 7.5 s for 500
-   nfet_01v8 instances and 70 s for 2000 on their own (ngspice 45, measured
-   on this machine). Every whole-filter deck pays about 80 s
-   before its first analysis, so the decks no longer re-read the netlist
-   between ranges: the range pin is driven by a source that the control
-   script alters. An operating point from nothing takes about 5 950 Newton
-   iterations of gmin stepping (30 to 60 s). ``aal/nodeset.py`` writes the
-   tt operating point of the 30 Hz range as nodesets
-   (``benches/nodeset.spice``), which brings that solve to about 2 s; a
-   solve on the 120 Hz range or at another corner still takes the gmin
-   stepping.
+   A whole-filter deck first took about 20 s on a quiet machine, and up to
+   80 s on a shared one, before its first analysis. The cause is numparam,
+   not the device count: a kit instance line inside a subcircuit that
+   carries a ``{}`` expression costs set-up time that grows about as the
+   square of the number of such lines (20 Delta-gm cells with braced widths
+   took 33 s, the same cells with literal widths 3.5 s, ngspice 45 with the
+   continuous models). ``aal/synth.py`` therefore writes each cell's input
+   strings with literal sizes as ``deltagm_NAME`` in
+   ``cells/ladder_sizes.spice``, around the hand-written regulation and
+   sinks in ``cells/deltagm.spice``. A deck now sets up in about 4 s.
+
+   An operating point from nothing takes 30 to 90 s of gmin stepping.
+   ``aal/nodeset.py`` solves the fixture at the three corners on both
+   ranges and writes nodesets as a polynomial in vdd for each range, picked
+   by the parameter ``range_sel``; benches change range with
+   ``alterparam`` and ``reset``, which picks the nodesets of that range.
+   Every operating point of the whole-filter benches then converges in
+   about 2 s without gmin stepping (benches ``response`` at tt and
+   ff_hot). The drawn cells' row nets are labelled in the layout so that
+   their names survive extraction, because ngspice stops at a braced
+   nodeset on a net that it lacks.
 
 Common-mode coupling and the cancellation that was not built
    A pseudo-differential cell moves its output common mode by its strings'
@@ -384,15 +392,26 @@ Bias blocks without their load
    area as capacitors.
 
 Second-cut corners
-   The clean-clone run of the second cut shows three faults not analysed
-   yet. At ff_hot the operating point of the 120 Hz range converges only
-   through ngspice's transient fallback and lands in a state that peaks at
-   558 Hz (benches ``response`` and ``impulse``). At ss_cold the 30 Hz
-   output carries a disturbance spread over every harmonic (bench ``thd``,
-   -8.8 dB). One offset sample of 30 reaches the same kind of state on the
-   120 Hz range (331 Hz). The start-up deck does not settle within 60 ms at
-   ss_cold and ff_hot, and the stability and start-up decks ran past their
-   time-outs at some corners. All stand in ``signoff/pending``.
+   The clean-clone run of the second cut showed a state at 558 Hz on the
+   120 Hz range at ff_hot, reached through ngspice's transient fallback.
+   With the nodesets of every corner the same operating point converges
+   directly and the filter peaks at 153 Hz with a ratio of 3.993 (bench
+   ``response``, ff_hot, schematic with the extracted core). The -8.8 dB
+   distortion at ss_cold was the VTUNE servo oscillating at about 1 kHz on
+   the 30 Hz range. The oscillation grew over 80 ms of the ``thd``
+   transient until the output railed at 1.39 V differential, and a 10 %
+   step of ibias gave an 80 % excursion of VTUNE (bench ``stability``,
+   ss_cold). A faster vcgen (16 nA tail) made it worse. Twice the servo
+   integrator (40 pF) settles the step with a 1.9 % excursion and brings
+   the distortion to -86 dB (same benches, ss_cold).
+
+Start-up ramp from the powered state
+   ngspice takes a source's dc value for a transient's operating point,
+   so the start-up deck began at the powered operating point and dropped
+   the supply to 0 V in its first step. The deck now sets the supply's dc
+   value to 0 V before each ramp. From an unpowered state the ramp needs
+   about 23 Newton iterations a time point and steps of a few us: 2 ms took
+   3 CPU minutes at tt, so the 60 ms ramps do not fit the CI budget yet.
 
 Bench times
    Wall-clock time of one bench at one corner on this 8-core machine while
