@@ -6,7 +6,8 @@ CORNERS := tt ss ff
 BENCH ?= response
 CORNER ?= tt
 
-.PHONY: all tables synth bench plots test signoff clean layout crossings range_changes
+.PHONY: all tables synth bench plots test signoff clean layout crossings range_changes model model_thd \
+	model_pulses model_range_change
 
 all: test
 
@@ -58,6 +59,31 @@ crossings:
 # Outside CI: the whole filter changing range both ways while running, at tt
 range_changes:
 	signoff sim $(CROSSINGS) range_changes --corner tt --out build/range_changes -j 1
+
+# Verilog-A model, compiled by OpenVAF; the bench "model" compiles its own copy
+model:
+	mkdir -p build/model
+	openvaf model/aalwaveletfilter.va -o build/model/aalwaveletfilter.osdi
+
+# Outside CI: runs of the model with its parameters from one corner of the bench
+# "model", e.g. make model_thd MODEL_CORNER=ss_cold; results under build/model_runs
+MODEL_CORNER ?= tt
+MODEL_RUN ?= build/model/$(MODEL_CORNER)
+MODEL_PARAMETERS := $(MODEL_RUN)/spec/model/$(MODEL_CORNER)/model_parameters.spice
+MODEL_RUNS = $(PYTHON) -m aal.model_runs --parameters $(MODEL_PARAMETERS) --osdi build/model/aalwaveletfilter.osdi \
+	--out build/model_runs/$(MODEL_CORNER)
+
+$(MODEL_PARAMETERS):
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNER) --out $(MODEL_RUN) -j 2
+
+model_thd: model $(MODEL_PARAMETERS)
+	$(MODEL_RUNS) thd
+
+model_pulses: model $(MODEL_PARAMETERS)
+	$(MODEL_RUNS) pulses
+
+model_range_change: model $(MODEL_PARAMETERS)
+	$(MODEL_RUNS) range_change
 
 clean:
 	rm -rf build
