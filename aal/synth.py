@@ -19,11 +19,13 @@ from aal import hs
 from aal.tables import SEGMENTS
 
 # design point
-FC_DESIGN_HZ = 28.5          # centred in the RC spread of the corners
-# Every node capacitor is this much larger than the G sizing asks, so that the
-# transistor filter peaks at FC_DESIGN_HZ; G stays as sized. Sized with a factor
-# of 33.54 / 28.5, the filter peaked at 25.15 Hz (bench response at tt,
-# schematic).
+FC_DESIGN_HZ = 28.5          # G sizing point
+# Every node capacitor is this much larger than the G sizing asks, and G stays
+# as sized. With a factor of 33.54 / 28.5 the filter peaked at 25.15 Hz
+# (bench response at tt, schematic), so the factor was lowered by 25.15 / 28.5.
+# With the bias of a copied R1 current the corners then spread the 30 Hz range
+# over about 21 to 37 Hz and the 120 Hz range over about 84 to 148 Hz, near
+# the middle of the windows of 19.5 to 40.5 Hz and 78 to 162 Hz.
 SPEED_FACTOR = 33.54 / 28.5 * 25.15 / 28.5
 
 # least differential node capacitance for the G sizing, gates included; a node
@@ -50,12 +52,14 @@ W_UNIT_MIN_UM = USABLE_UM[0][0]
 SMALL_DELTA = {"b4"}
 SMALL_DELTA_BIN_UM = USABLE_UM[1]
 
-# replica: its servo sets gm_rep = 1 / (N R1) with N = 40 on the 30 Hz range;
-# R1 is four res_high_po_0p35 units of l = 2510 um, 10.05 Mohm at tt. Its
-# strings are four times wider and longer than its filter-equivalent unit,
-# so their gm against VDS follows the cells'.
+# replica: its servo sets gm_rep = 1 / (N s R1) with N = 40 on the 30 Hz range.
+# R1 is eight res_high_po_0p35 units of l = 2510 um, 20.1 Mohm at tt, and
+# carries the share s of the reference current, which puts 100 mV across it.
+# Its strings are four times wider and longer than its filter-equivalent
+# unit, so their gm against VDS follows the cells'.
 REPLICA_N_30 = 40
-R1_OHM = 10.05e6
+R1_OHM = 20.1e6
+R1_SHARE = 0.5
 REPLICA_SCALE = 4
 
 NAMES = ["alpha1", "alpha2", "alpha3", "alpha4", "alpha5", "d", "b2", "b4"]
@@ -291,7 +295,7 @@ def size_filter(theta, tables, fc=FC_DESIGN_HZ, cn=CN_F):
 
     # replica strings at REPLICA_SCALE times the length carry 1/REPLICA_SCALE of
     # the gm of the same width at the filter length
-    g_replica = 1 / (REPLICA_N_30 * R1_OHM)
+    g_replica = 1 / (REPLICA_N_30 * R1_SHARE * R1_OHM)
     w = size_unit(g_replica * REPLICA_SCALE, gm_widths, gm_values)
     sized.append(dict(name="replica", coefficient=0.0, reads="ibias", writes="servo", sign=+1,
                       g_target=g_replica, g=cell_g(w, w, gm_widths, gm_values) / REPLICA_SCALE,

@@ -2,15 +2,15 @@ aalwaveletfilter bias blocks alone: VTUNE on both ranges, vcm and vc
 .include cells/ladder_sizes.spice
 
 vdd vdd 0 {vdd}
-iref vdd ibias dc 10n
-rref vdd ibias 10g
+iref vdd vbn dc 10n
+rref vdd vbn 10g
 vrsel rsel 0 dc 0
 brange range 0 v = v(vdd) * v(rsel)
 
 * bias section of filter_core, every block on vdd
-xbias ibias replica_in replica_outp replica_outn range vtune_m vc vcm vbp vbnc vbcm vbn
+xbias vbn r1_top replica_in replica_outp replica_outn range vtune_m vc vcm vbp vbnc vbcm
 + vdd 0 replica_bias
-xreplica ibias replica_in replica_outp replica_outn vc vbp vbn vbnc replica_outn vdd vdd
+xreplica r1_top replica_in replica_outp replica_outn vc vbp vbn vbnc replica_outn vdd vdd
 + 0 replica_cell
 xdivider vtune_m range vtune_sel vdd 0 range_divider
 xvcgen vtune_sel vc vbp vbn vbnc vdd 0 vcgen

@@ -5,14 +5,14 @@ Drawn core: transconductance that the replica bias sets in a Delta-gm cell on ea
 .include cells/deltagm.spice
 
 vdd vdd 0 {vdd}
-iref vdd ibias dc 10n
-rref vdd ibias 10g
+iref vdd vbn dc 10n
+rref vdd vbn 10g
 vrange range 0 0
 
 * bias loop as in filter_core
-xbias ibias replica_in replica_outp replica_outn range vtune_m vc vcm vbp vbnc vbcm vbn
+xbias vbn r1_top replica_in replica_outp replica_outn range vtune_m vc vcm vbp vbnc vbcm
 + vdd 0 replica_bias
-xreplica ibias replica_in replica_outp replica_outn vc vbp vbn vbnc replica_outn vdd vdd 0
+xreplica r1_top replica_in replica_outp replica_outn vc vbp vbn vbnc replica_outn vdd vdd 0
 + replica_cell
 xdivider vtune_m range vtune_sel vdd 0 range_divider
 xvcgen vtune_sel vc vbp vbn vbnc vdd 0 vcgen

@@ -3,14 +3,14 @@ aalwaveletfilter model: every Delta-gm cell at the bias that the core sets, both
 
 .param range_sel=0
 vdd vdd 0 {vdd}
-iref vdd ibias dc 10n
-rref vdd ibias 10g
+iref vdd vbn dc 10n
+rref vdd vbn 10g
 vrange range 0 dc {range_sel * vdd}
 
 * bias chain as in filter_core
-xbias ibias replica_in replica_outp replica_outn range vtune_m vc vcm vbp vbnc vbcm vbn
+xbias vbn r1_top replica_in replica_outp replica_outn range vtune_m vc vcm vbp vbnc vbcm
 + vdd 0 replica_bias
-xreplica ibias replica_in replica_outp replica_outn vc vbp vbn vbnc replica_outn vdd vdd
+xreplica r1_top replica_in replica_outp replica_outn vc vbp vbn vbnc replica_outn vdd vdd
 + 0 replica_cell
 xdivider vtune_m range vtune_sel vdd 0 range_divider
 xvcgen vtune_sel vc vbp vbn vbnc vdd 0 vcgen

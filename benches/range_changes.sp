@@ -2,7 +2,7 @@ aalwaveletfilter range changes while running: 30 Hz to 120 Hz range and back
 .include benches/fixture.spice
 
 vdd vdd 0 {vdd}
-vrsel rsel 0 dc 0 pwl(0 0 1 0)
+vrsel rsel 0 dc {range_sel} pwl(0 0 1 0)
 brange range 0 v = v(vdd) * v(rsel)
 vsig sig 0 dc 0
 bsrcp srcp 0 v = v(vcm) + v(sig) / 2
@@ -13,8 +13,10 @@ save v(vdd) v(xdut.xcore.vtune_sel) v(vcm) v(xdut.xcore.x1p) v(xdut.xcore.x1n)
 + v(xdut.xcore.x2p) v(xdut.xcore.x2n) v(xdut.xcore.x3p) v(xdut.xcore.x3n)
 + v(xdut.xcore.x4p) v(xdut.xcore.x4n) v(xdut.xcore.x5p) v(xdut.xcore.x5n) v(outp) v(outn)
 
-* final values of the 120 Hz range from its operating point
-alter vrsel dc = 1
+* final values of the 120 Hz range from its operating point; the reset picks
+* that range's nodesets
+alterparam range_sel=1
+reset
 op
 let vt = v(vdd) - v(xdut.xcore.vtune_sel)
 let vcm = v(vcm)
@@ -34,7 +36,8 @@ set window = 60m
 let change_down = 1m + $window
 let edge_down = change_down + 10u
 let stop = change_down + $window
-alter vrsel dc = 0
+alterparam range_sel=0
+reset
 alter @vrsel[pwl] = [ 0 0 1m 0 1.01m 1 $&change_down 1 $&edge_down 0 ]
 tran 50u $&stop 0 50u
 let vt = v(vdd) - v(xdut.xcore.vtune_sel)

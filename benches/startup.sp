@@ -41,9 +41,6 @@ set settle = 0
 foreach run 1 0
   alterparam range_sel=$run
   reset
-  * ngspice takes a source's dc value for the transient's operating point, so
-  * the ramp would start from the powered state; from 0 V it starts unpowered
-  alter vdd dc = 0
   if $run eq 1
     set first = $final1
   else
@@ -55,7 +52,9 @@ foreach run 1 0
     * ramp keeps the default, where trtol 1 takes three times as long.
     option trtol=1
   end
-  tran 50u 60m 0 50u
+  * every node starts at 0 V, as in an unpowered chip; from an operating point
+  * ngspice would start at the supply's dc value, the powered state
+  tran 50u 60m 0 50u uic
   let vt = v(vdd) - v(xdut.xcore.vtune_sel)
   let vcm = v(vcm)
   let cma = (v(xdut.xcore.x1p) + v(xdut.xcore.x1n)) / 2

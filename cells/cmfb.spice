@@ -41,10 +41,12 @@ xmo vcmfb sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58
 xcfp xp vcmfb sky130_fd_pr__cap_mim_m3_1 w=35.36 l=35.36
 xcfn xn vcmfb sky130_fd_pr__cap_mim_m3_1 w=35.36 l=35.36
 
-* With the second cut's larger cell currents the loop of x1, which only one
-* cell writes, kept 37 deg. This 800 um2 gate load on vcmfb brings it to 48 deg
-* and helps every node; larger lead capacitors made it worse.
-xload vss vcmfb vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 800 um2 gate load behind 16 Mohm, a lead step on vcmfb between about 2 and
+* 3 kHz. Below it the load keeps the crossover under the pole of the sinks'
+* 80 um cascodes, and above it the sink gates get the larger share of the
+* node's common mode, which the loops need against the neighbours' coupling.
+xload vss vload vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrload vcmfb vload vss sky130_fd_pr__res_xhigh_po_0p35 l=2170
 
 * wire-load estimates
 cwv vcmfb vss 20f

@@ -2,14 +2,15 @@
 .include ladder_sizes.spice
 
 * each block group has its own supply pin, so that a bench can read its current
-.subckt filter_core inp inn outp outn vcm ibias range
+.subckt filter_core inp inn outp outn vcm vbn range
 + cmfb1 cmfb2 cmfb3 cmfb4 cmfb5 cmfb6 sink1 sink2 sink3 sink4 sink5 sink6
 + vdd_stack vdd_reg vdd_cmfb vdd_bias vdd_vcgen vdd_divider vss
 
-* bias; the replica cell sits across R1 and its outn is its own sink diode
-xbias ibias replica_in replica_outp replica_outn range vtune_m vc vcm vbp vbnc vbcm vbn
+* bias, the reference current into vbn; the replica cell sits across R1 and its
+* outn is its own sink diode
+xbias vbn r1_top replica_in replica_outp replica_outn range vtune_m vc vcm vbp vbnc vbcm
 + vdd_bias vss replica_bias
-xreplica ibias replica_in replica_outp replica_outn vc vbp vbn vbnc replica_outn vdd_bias vdd_bias
+xreplica r1_top replica_in replica_outp replica_outn vc vbp vbn vbnc replica_outn vdd_bias vdd_bias
 + vss replica_cell
 xdivider vtune_m range vtune_sel vdd_divider vss range_divider
 xvcgen vtune_sel vc vbp vbn vbnc vdd_vcgen vss vcgen

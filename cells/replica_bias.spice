@@ -1,13 +1,52 @@
 * replica bias generator and VTUNE servo
 
-.subckt replica_bias ibias r1_bottom replica_outp replica_outn range vtune_m vc vcm vbp vbnc vbcm vbn
+.subckt replica_bias vbn r1_top r1_bottom replica_outp replica_outn range vtune_m vc vcm vbp vbnc vbcm
 + vdd vss
 
-* R1, four 2.5 Mohm units matched to the divider; ibias flows through it
-xr1_1 ibias r1_1 vss sky130_fd_pr__res_high_po_0p35 l=2510
+* The reference current goes straight into the master diode and R1 gets its own
+* copy from vbp. Passed through R1 and the level shift into the master, it closed
+* a positive loop over vcm that held the bias in a relaxation cycle after power-up.
+
+* R1, eight 2.5 Mohm units for V_R = 100 mV at 5 nA
+xr1_1 r1_top r1_1 vss sky130_fd_pr__res_high_po_0p35 l=2510
 xr1_2 r1_1 r1_2 vss sky130_fd_pr__res_high_po_0p35 l=2510
 xr1_3 r1_2 r1_3 vss sky130_fd_pr__res_high_po_0p35 l=2510
-xr1_4 r1_3 r1_bottom vss sky130_fd_pr__res_high_po_0p35 l=2510
+xr1_4 r1_3 r1_4 vss sky130_fd_pr__res_high_po_0p35 l=2510
+xr1_5 r1_4 r1_5 vss sky130_fd_pr__res_high_po_0p35 l=2510
+xr1_6 r1_5 r1_6 vss sky130_fd_pr__res_high_po_0p35 l=2510
+xr1_7 r1_6 r1_7 vss sky130_fd_pr__res_high_po_0p35 l=2510
+xr1_8 r1_7 r1_bottom vss sky130_fd_pr__res_high_po_0p35 l=2510
+
+* R1 current, fourteen of the vbp diode's own units, 5 nA. A single device of
+* the same W/L carries 11 % less than a unit pair in weak inversion
+xr1_source1 r1_source_mid_1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xr1_source2 r1_top vbp r1_source_mid_1 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xr1_source3 r1_source_mid_2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xr1_source4 r1_top vbp r1_source_mid_2 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xr1_source5 r1_source_mid_3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xr1_source6 r1_top vbp r1_source_mid_3 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xr1_source7 r1_source_mid_4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xr1_source8 r1_top vbp r1_source_mid_4 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xr1_source9 r1_source_mid_5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xr1_source10 r1_top vbp r1_source_mid_5 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xr1_source11 r1_source_mid_6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xr1_source12 r1_top vbp r1_source_mid_6 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xr1_source13 r1_source_mid_7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xr1_source14 r1_top vbp r1_source_mid_7 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xr1_source15 r1_source_mid_8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xr1_source16 r1_top vbp r1_source_mid_8 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xr1_source17 r1_source_mid_9 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xr1_source18 r1_top vbp r1_source_mid_9 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xr1_source19 r1_source_mid_10 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xr1_source20 r1_top vbp r1_source_mid_10 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xr1_source21 r1_source_mid_11 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xr1_source22 r1_top vbp r1_source_mid_11 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xr1_source23 r1_source_mid_12 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xr1_source24 r1_top vbp r1_source_mid_12 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xr1_source25 r1_source_mid_13 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xr1_source26 r1_top vbp r1_source_mid_13 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xr1_source27 r1_source_mid_14 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xr1_source28 r1_top vbp r1_source_mid_14 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * vcm diode at VGO 0.2 V by the saturated threshold, 2.7 nA
 xvcm1 vcm_1 vcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -32,12 +71,9 @@ xvcm_sink2 vcm vbn vcm_sink vss sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87
 * level shift that holds the bottom of R1 50 mV below vcm; the lower
 * current density of xshift_source sets the 50 mV
 xshift_diode shift shift vcm vcm sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xshift_source1 vbn shift r1_bottom r1_bottom sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xshift_source2 vbn shift r1_bottom r1_bottom sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xshift_source3 vbn shift r1_bottom r1_bottom sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xshift_source4 vbn shift r1_bottom r1_bottom sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xshift_source5 vbn shift r1_bottom r1_bottom sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xshift_source6 vbn shift r1_bottom r1_bottom sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xshift_source1 vss shift r1_bottom r1_bottom sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xshift_source2 vss shift r1_bottom r1_bottom sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xshift_source3 vss shift r1_bottom r1_bottom sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xshift_sink1 shift_mid vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xshift_sink2 shift vbn shift_mid vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -246,9 +282,9 @@ xvbnc_lower3 vbnc_mid vbnc_mid vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 a
 xvbnc_lower4 vbnc_mid vbnc_mid vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xvbnc_lower5 vbnc_mid vbnc_mid vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
-* vbnc start-up: while a fifth-size copy of the stack sinks less than 0.8 of one
+* vbnc start-up: while a fifth-size copy of the stack sinks less than 0.25 of one
 * source unit, an 8 nA source charges vbnc
-xvbnc_reference vbnc_low vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xvbnc_reference vbnc_low vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xvbnc_copy1 vbnc_copy_1 vbnc vbnc_copy_mid vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvbnc_copy2 vbnc_low vbnc vbnc_copy_1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvbnc_copy_lower vbnc_copy_mid vbnc_copy_mid vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6

@@ -278,6 +278,74 @@ Drawn M2 in halves
    not a faithful copy of the cells' M2. M2 is drawn whole, with tap columns
    between the devices for latch-up.
 
+Replica offset over V\ :sub:`R`
+   The replica's output is the difference of two drain currents of 3.2 and
+   3.7 nA, while across V\ :sub:`R` = 100 mV it delivers only 0.49 nA (tt).
+   An error in either drain current is therefore about seven times larger
+   in the output, and row ``replica_offset`` read 5.25 % sigma over mean
+   against 5 % (bench ``cell_mismatch``, tt, extracted replica). We split it
+   with a linear budget on a copy of that bench: a 0 V source in every
+   gate, each one's effect on the output times the kit's threshold sigma of
+   its device. It predicts 5.0 % (the schematic reads 4.88 %), shared as
+   follows:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Devices
+        - Share of the variance
+      * - M2, two of the cells' devices a side
+        - 60 %
+      * - M2 sinks, two of the cells' strings a side
+        - 33 %
+      * - output sinks and cascodes
+        - 3 %
+      * - input strings
+        - 2 %
+      * - the bench fixture's vc copy
+        - 2 %
+
+   M2 and its sink set the drain voltage, and every mV there moves a side's
+   current by 3 %. The sinks also put their own current error straight into
+   the output, because M2's current is taken from the drain. Only exact
+   copies keep the drains on the cells' drains: with the same bench and no
+   mismatch, a 2 x 2 array of the cells' M2 sat 1.0 to 2.3 mV off and a sink
+   of two 20-segment strings 0.3 to 1.0 mV off over the three corners. More
+   copies, each taking 0.6 nA from the drain, were the way out.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Copies a side
+        - Budget
+        - ``cell_mismatch``, tt, schematic
+        - Same, extracted
+      * - 2
+        - 5.0 %
+        - 4.88 %
+        - 5.25 %
+      * - 3
+        - 4.3 %
+        - not run
+        - not run
+      * - 4 (kept)
+        - 3.9 %
+        - 4.25 %
+        - 2.96 %
+
+   The 30 fixed-seed samples scatter the reading by about 13 %, so the
+   extracted 2.96 % is a favourable draw and the budget's 3.9 % is the
+   figure to expect. Four copies leave the p side's M4 with 0.86 nA at tt
+   and 0.71 nA at ss_cold on the 30 Hz range (whole filter, schematic), so
+   a fifth would turn it nearly off. At that lower M4 current the cells'
+   compensation per copy overshot a 1 mV vc step by 23 % at tt and 36 % at
+   ss_cold (replica alone in the cell fixture, schematic), against 0.4 and
+   14 % with two copies. Seven of the cells' capacitor units on each h node
+   bring it to 0.7 and 12.6 %. The drains stay within 2 uV of the cells' at
+   every corner, bench ``response`` reads 29.72 and 118.42 Hz (ratio 3.984)
+   against 29.71 and 118.42 Hz with two copies (tt, extracted core), and the
+   drawn replica cell grows from 0.120 to 0.145 mm\ :sup:`2`.
+
 Netlist size and simulation time
    The second cut has about 1900 devices against about 900 in the first.
    A whole-filter deck first took about 20 s on a quiet machine, and up to
@@ -317,6 +385,40 @@ Common-mode coupling and the cancellation that was not built
    a sink) and loads vcmfb with 800 um\ :sup:`2` of gate inside each cmfb,
    which lifted the worst loop from 37 to 48° (x1, bench ``stability``
    loops alone, tt).
+
+Common-mode margin at ff_hot
+   On the 120 Hz range at ff_hot the cmfb loop of x3 read 31.3° and that of
+   x2 40.2°, against 46.6° at tt (bench ``stability``, schematic). With the
+   common modes of x2 and x4 held by 1 uF the loop of x3 reads 57.2° at
+   ff_hot and 54.2° at tt, and with either neighbour held about 50° (loops
+   alone, same bench). The corner spread is therefore the neighbours'
+   coupling, which grows against the cmfb's pull as
+   nU\ :sub:`T`/(V\ :sub:`GO` − V\ :sub:`DS`/2). At ff_hot on the 120 Hz
+   range VTUNE is about 170 mV against 110 mV at tt (bench ``stability``)
+   and U\ :sub:`T` is 14 % larger, while the lead capacitors' share on the
+   sink gates drops from 0.28 to 0.25.
+
+   A larger share alone does not help, because the sink current reaches the
+   node through the cells' 80 um cascodes, which add 27° of lag at 3 kHz
+   (loops alone, ff_hot, 120 Hz). Their pole follows the cell current as
+   the crossover does. Without the 800 um\ :sup:`2` load the loops cross at
+   3 to 4 kHz and x3 reads 37.9° (x1 38.1°), and with half the load x3
+   reads 37.4°. Four and sixteen tail units instead of eight, for about
+   twice and half the tail current, gave 23.8° and 34.4° (all loops alone,
+   ff_hot, 120 Hz).
+
+   The load now sits behind 16 MΩ of xhigh poly (l = 2170 um). Below about
+   2 kHz it still sets the share, and above about 3 kHz the sink gates get
+   the full share, which puts a phase lead at crossover. Every loop then
+   reads at least 52.0° on both ranges at tt, ss_cold and ff_hot (loops
+   alone), and the whole bench reads 56.1, 54.8 and 53.3° at tt, ss_cold and
+   ff_hot. The loop gain where the phase passes −180° below crossover must
+   stay above 0 dB, and it is 3.1 dB at x3 against 2.7 dB before (ff_hot,
+   120 Hz, loops alone). An 80 um load behind 16 MΩ read 56.2° at the last
+   crossing but let that gain fall to −1.8 dB, and a 30 um load behind
+   21 MΩ gave 49.4° with 4.5 dB. The resistor and the load carry no
+   current, so the operating point, the supply current and the nodesets do
+   not change.
 
 VTUNE servo ringing
    After the second cut the servo oscillated on the 30 Hz range: VTUNE
@@ -412,6 +514,45 @@ Start-up ramp from the powered state
    value to 0 V before each ramp. From an unpowered state the ramp needs
    about 23 Newton iterations a time point and steps of a few us: 2 ms took
    3 CPU minutes at tt, so the 60 ms ramps do not fit the CI budget yet.
+
+Bias relaxation after power-up
+   The reference current first flowed through R1 and then through the level
+   shift's source follower into the master diode. vbn set vcm through the
+   vcm sinks, vcm set the follower's gate, and the follower steered the
+   charging current of R1's 35 pF of replica gates back into vbn. This is a
+   positive loop with a gain near one, so after a supply ramp the whole bias
+   ran in a relaxation cycle of about 2.5 ms: vcm swung from 0.95 to 1.19 V
+   and VTUNE from 66 to 113 mV on the 120 Hz range, and the start-up
+   transient crept along in steps of about 1 us (transient from all nodes at
+   0 V, tt, schematic with the extracted core, 12 ms). With the follower's
+   drain moved to vss and an ideal 10 nA into vbn the cycle was gone in the
+   same run. The reference current now goes straight into the master
+   diode, and R1 gets 5 nA of its own from fourteen of the vbp diode's units
+   through a 20 Mohm R1, so V_R is still 100 mV. Six single devices of twice
+   the unit's W/L gave 11 % less current than the unit pairs, so the copy is
+   made of the units themselves. The supply rises by 5 nA, the core's gm
+   ratio reads 4.04, 4.02 and 4.07 at tt, ss_cold and ff_hot (bench
+   ``core``, extracted), and the replica bias grows from 0.137 to
+   0.177 mm\ :sup:`2`.
+
+vbnc assist threshold
+   The vbnc assist fired while a copy of the vbnc stack sank less than 0.8
+   of a source unit, which is only 8 mV below vbnc's working point. The
+   cascode gates on vbnc pick up more than that from the state nodes during
+   start-up, so the assist toggled every few ms and kept vc swinging. It now
+   fires below 0.25 of a unit.
+
+vcgen slew assist
+   Once the bias relaxation was gone, the 30 Hz range still ran in a limit
+   cycle of about 12 ms after power-up: vc swung from 1.02 to 1.59 V,
+   VTUNE from 6 to 17 mV and every state common mode with them (transient
+   from all nodes at 0 V, tt, 60 ms). The cause was vcgen's slew assist,
+   whose 20 nA sources switch in at about 14 mV of error. With the assist
+   off the same run settles without a cycle, and vc still comes down from
+   vdd within 3 ms of the bias through the start path. An assist that trips
+   at three times the side current instead of 1.5 times did not finish
+   within 15 minutes of simulation, so it was not pursued. vcgen has no
+   slew assist now.
 
 Bench times
    Wall-clock time of one bench at one corner on this 8-core machine while

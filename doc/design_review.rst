@@ -66,15 +66,19 @@ Findings
      - Mismatch at ss_cold and ff_hot. The replica's offset over a small
        V\ :sub:`R` moves the centre frequency by 10 to 14 % (sigma).
      - medium
-     - V\ :sub:`R` about 100 mV (10 nA through R1 of 10 MΩ) and a replica
-       larger than a filter cell.
+     - V\ :sub:`R` about 100 mV and a replica larger than a filter cell.
+       V\ :sub:`R` was first the 10 nA reference through R1 of 10 MΩ. R1
+       now carries a 5 nA copy through 20 MΩ (design notes, "Bias
+       relaxation after power-up").
      - bench ``offset`` prints both centre frequencies of every sample
    * - 6
      - Power-up at ss_cold and range changes. vc carries the gates of all
        M2 devices, which a 3 nA vcgen slews for tens of milliseconds.
      - medium
-     - vcgen has a slew-assist branch that conducts only while its replica
-       drain is more than about 10 mV from vtune_sel.
+     - vcgen had a slew-assist branch that conducted only while its replica
+       drain was more than about 10 mV from vtune_sel. It held the 30 Hz
+       range in a limit cycle after power-up and was removed. vc now comes
+       down through vcgen's start path (design notes, "vcgen slew assist").
      - row startup (supply ramp on both ranges, range changes both ways)
    * - 7
      - 120 Hz range at ff_hot. Sink currents are six to eight times those of

@@ -27,7 +27,7 @@ SIZES = {
     "xa": (2.155, 20), "xb": (2.155, 20), "xc": (2.155, 20), "xd": (2.155, 20),
     "xm2": (50, 20),
     "xm3": (5, 20),
-    "xcf": (48, 20),
+    "xcf": (168, 20),
     "xm4": (4, 4),
     "xm5": (20, 20),
     "xm6": (1, 4),
@@ -39,6 +39,7 @@ SIZES = {
     "xvcm_sink": (3, 20),
     "xshift_diode": (1, 4),
     "xshift_source": (10, 4),
+    "xr1_source": (20, 20),
     "xshift_sink": (2, 20),
     "xfollower": (0.5, 20),
     "xlimit": (20, 20), "xreset_limit": (20, 20), "xvbp_assist_limit": (20, 20),
@@ -56,7 +57,7 @@ SIZES = {
     "xvbnc_source": (10, 20),
     "xvbnc_upper": (1, 20),
     "xvbnc_lower": (10, 1), "xvbnc_copy_lower": (10, 1),
-    "xvbnc_reference": (8, 20),
+    "xvbnc_reference": (2.5, 20),
     "xvbnc_copy": (1, 20),
     "xvbnc_wake": (1, 1),
     "xvbnc_wake_load": (10, 20),
@@ -472,13 +473,19 @@ def replica_bias():
     array[2][1] = array[2][3] = array[3][2] = target_switched
     array[1][2] = dummy
 
-    # R1 in halves of ten strips, common centroid A B C D D C B A between dummies
-    r1 = Resistor([None, ("ibias", "r1_a"), ("r1_1", "r1_b"), ("r1_2", "r1_c"), ("r1_3", "r1_d"),
-                   ("r1_d", "r1_bottom"), ("r1_c", "r1_3"), ("r1_b", "r1_2"), ("r1_a", "r1_1"),
-                   None], strips=10, length=R1_STRIP_LENGTH, dummy_net="vss")
+    # R1 in halves of ten strips, common centroid A to H and back between dummies
+    ends = ["r1_top"] + [f"r1_{unit}" for unit in range(1, 8)] + ["r1_bottom"]
+    middles = [f"r1_{letter}" for letter in "abcdefgh"]
+    first = [(ends[unit], middles[unit]) for unit in range(8)]
+    second = [(middles[unit], ends[unit + 1]) for unit in reversed(range(8))]
+    r1 = Resistor([None] + first + second + [None], strips=10, length=R1_STRIP_LENGTH,
+                  dummy_net="vss")
     mims = [Mim(MIM_SIDES["xcompensation_low"], "replica_outp", "vss"),
             Mim(MIM_SIDES["xcompensation_high"], "replica_outp", "vdd"),
             Mim(MIM_SIDES["xvtune_hold"], "vtune_m", "vdd")]
+
+    # R1 current in two rows of seven vbp units, each a pair in series
+    r1_source_units = ["vdd", None, "r1_top", None] * 3 + ["vdd", None, "r1_top"]
 
     rows = [
         [("vss", [r1] + mims),
@@ -488,7 +495,7 @@ def replica_bias():
              nfet("xvbp_assist_limit", ["vbp_assist", "vss"], "vbn"),
          ]),
          ("vcm", [pfet_lvt("xshift_diode", ["shift", "vcm"], "shift")]),
-         ("r1_bottom", [pfet_lvt("xshift_source", fingers("r1_bottom", "vbn", 6), "shift")])],
+         ("r1_bottom", [pfet_lvt("xshift_source", fingers("r1_bottom", "vss", 3), "shift")])],
     ]
     rows += [[("vss", array[row])] for row in range(5)]
     rows += [
@@ -537,9 +544,11 @@ def replica_bias():
             pfet("xvbnc_source", fingers("vdd", "vbnc", 5), "vbp"),
             pfet("xvbnc_assist_limit", ["vbnc", "vbnc_assist", "vbnc"], "vbp", parts=2),
         ])],
+        [("vdd", [pfet("xr1_source", r1_source_units, "vbp")])],
+        [("vdd", [pfet("xr1_source", r1_source_units, "vbp")])],
     ]
-    ports = ["ibias", "r1_bottom", "replica_outp", "replica_outn", "range", "vtune_m", "vc",
-             "vcm", "vbp", "vbnc", "vbcm", "vbn", "vdd", "vss"]
+    ports = ["vbn", "r1_top", "r1_bottom", "replica_outp", "replica_outn", "range", "vtune_m",
+             "vc", "vcm", "vbp", "vbnc", "vbcm", "vdd", "vss"]
     return rows, ports
 
 
@@ -565,46 +574,48 @@ def replica_cell():
     cascode_p = halves("nfet", "xk", ["kp", "kp_1", "kp_2", "kp_3", "outp"], "vbnc")
     cascode_n = halves("nfet", "xk", ["kn", "kn_1", "kn_2", "kn_3", "outn"], "vbnc")
 
-    # M2, two devices on each side in p n n p. Each is drawn whole, because two
-    # halves in parallel sit about 1 mV off the cells' single device and give
-    # a 2.5 % higher gm ratio
-    m2_row = [pfet("xm2", [name[0], f"h{name[0]}"], "vc") for name in ("p1", "n1", "n2", "p2")]
+    # M2, four devices on each side in p n n p p n n p. Each is drawn whole,
+    # because two halves in parallel sit about 1 mV off the cells' single device
+    # and give a 2.5 % higher gm ratio
+    m2_row = [pfet("xm2", [side, f"h{side}"], "vc") for side in "pnnppnnp"]
 
-    # M2 sinks, two strings on each side, each in halves with the middle node
-    # contacted; the halves sit in common centroid over four rows
+    # M2 sinks, four strings on each side, each in halves with the middle node
+    # contacted; the halves sit in common centroid over eight rows
     middle = SEGMENTS["xm3"] // 2
     m3 = {}
-    for name in ("p1", "n1", "p2", "n2"):
-        inner = f"m3{name}_{middle}"
-        m3[name] = (nfet("xm3", chain("vss", inner, middle), "vbn"),
-                    nfet("xm3", chain(inner, f"h{name[0]}", middle), "vbn"))
+    for side in "pn":
+        for copy in range(1, 5):
+            name = f"{side}{copy}"
+            inner = f"m3{name}_{middle}"
+            m3[name] = (nfet("xm3", chain("vss", inner, middle), "vbn"),
+                        nfet("xm3", chain(inner, f"h{side}", middle), "vbn"))
     second_stages = [
         nfet("xm6", ["gp", "vss"], "hp"),
         nfet("xcg", ["vss", "vss"], "gp"),
         nfet("xcg", ["vss", "vss"], "gn"),
         nfet("xm6", ["gn", "vss"], "hn"),
     ]
-    m3_rows = [
-        [("vss", [m3["p1"][0], m3["n1"][0]])],
-        [("vss", [m3["n2"][0], m3["p2"][0]])],
-        [("vss", [m3["p2"][1], m3["n2"][1]])],
-        [("vss", [m3["n1"][1], m3["p1"][1]] + second_stages)],
-    ]
+    pairs = [("p1", "n1"), ("n2", "p2"), ("p3", "n3"), ("n4", "p4")]
+    lower_halves = [[m3[left][0], m3[right][0]] for left, right in pairs]
+    upper_halves = [[m3[right][1], m3[left][1]] for left, right in reversed(pairs)]
+    upper_halves[-1] += second_stages
+    m3_rows = [[("vss", items)] for items in lower_halves + upper_halves]
 
     rows = [
         [("vss", [sink_p[0], sink_n[0], sink_n[1], sink_p[1]])],
         [("vss", [cascode_p[0], cascode_n[0], cascode_n[1], cascode_p[1]])],
     ]
     rows += m3_rows
+    # Each compensation capacitor is drawn as four devices of w = 42 um, so that
+    # tap columns stand between them and the row stays within the strings'
+    # width. The second-stage loads sit in groups of their own, because the
+    # taps of the tall capacitor group would be too far from them.
+    quarters = {side: [pfet("xcf", [side, side], f"h{side}", parts=4) for _ in range(4)]
+                for side in "pn"}
     rows += [
-        [("vdd", [
-            pfet("xm5", chain("vddr", "gp", 2), "vbp"),
-            pfet("xm4", ["outn", "p"], "gp"),
-            pfet("xcf", ["p"] * 3, "hp", parts=2),
-            pfet("xcf", ["n"] * 3, "hn", parts=2),
-            pfet("xm4", ["outp", "n"], "gn"),
-            pfet("xm5", chain("vddr", "gn", 2), "vbp"),
-        ])],
+        [("vdd", [pfet("xm5", chain("vddr", "gp", 2), "vbp"), pfet("xm4", ["outn", "p"], "gp")]),
+         ("vdd", quarters["p"] + quarters["n"]),
+         ("vdd", [pfet("xm4", ["outp", "n"], "gn"), pfet("xm5", chain("vddr", "gn", 2), "vbp")])],
         [("vdd", m2_row)],
     ]
     # every row of the stack gets four tracks, so the strings sit at one pitch

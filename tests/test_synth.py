@@ -66,7 +66,7 @@ def test_cell_sizes_meet_their_coefficients():
     k, cells, nodes = sized_filter()
     assert k == pytest.approx(2 * np.pi * synth.FC_DESIGN_HZ / hs.W_PEAK)
     replica = next(c for c in cells if c["name"] == "replica")
-    assert replica["g"] == pytest.approx(1 / (synth.REPLICA_N_30 * synth.R1_OHM), rel=0.02)
+    assert replica["g"] == pytest.approx(1 / (synth.REPLICA_N_30 * synth.R1_SHARE * synth.R1_OHM), rel=0.02)
     design = {n["node"]: n["cn_design"] for n in nodes}
     for cell in cells:
         if cell is replica:

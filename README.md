@@ -1,6 +1,6 @@
 # aalwaveletfilter
 
-aalwaveletfilter is a sixth-order gm-C filter for an implantable cardiac monitor on SKY130. Its impulse response is the first derivative of a Gaussian (gauss1), so the filter output is the wavelet transform of an intracardiac electrogram at one scale. A range pin selects a centre frequency of 30 Hz or 120 Hz. The filter is fully differential, and every transconductor is a Delta-gm cell whose input devices sit in strong-inversion triode. One tuning voltage, VTUNE, sets every cell's transconductance; a replica cell servoes it against a res_high_po resistor and a reference current.
+aalwaveletfilter is a sixth-order gm-C filter for an implantable cardiac monitor on SKY130. Its impulse response is the first derivative of a Gaussian (gauss1), so the filter output is the wavelet transform of an intracardiac electrogram at one scale. A range pin selects a centre frequency of 30 Hz or 120 Hz. The filter is fully differential, and every transconductor is a Delta-gm cell whose input devices sit in strong-inversion triode. One tuning voltage, VTUNE, sets every cell's transconductance; a replica cell servoes it against a res_high_po resistor that carries a copy of the reference current.
 
 ```
                  range            ibias (10 nA)
