@@ -6,7 +6,7 @@ CORNERS := tt ss ff
 BENCH ?= response
 CORNER ?= tt
 
-.PHONY: all tables synth bench plots test signoff clean layout crossings range_changes model model_thd \
+.PHONY: all tables synth bench plots test signoff clean layout crossings range_changes l2_mismatch results model model_thd \
 	model_pulses model_range_change
 
 all: test
@@ -21,11 +21,16 @@ synth:
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# datasheet plots from the tt runs of the response and impulse benches
-plots:
+# datasheet plots from the tt runs of the response and impulse benches, and the layout
+plots: layout
 	signoff sim $(CONFIG) response --corner tt --out build/plots/response
 	signoff sim $(CONFIG) impulse --corner tt --out build/plots/impulse
 	$(PYTHON) -m aal.plots build/plots/response/spec/response/tt build/plots/impulse/spec/impulse/tt
+
+# results table of the datasheet from the last whole sign-off of both configurations
+results:
+	$(PYTHON) -m aal.results build/signoff/aalwaveletfilter build/signoff/aalwaveletfilter_core \
+	    --out doc/results.rst
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -59,6 +64,10 @@ crossings:
 # Outside CI: the whole filter changing range both ways while running, at tt
 range_changes:
 	signoff sim $(CROSSINGS) range_changes --corner tt --out build/range_changes -j 1
+
+# Outside CI: the impulse response of five mismatch samples on both ranges at tt
+l2_mismatch:
+	signoff sim $(CROSSINGS) impulse --corner tt --out build/l2_mismatch -j $(JOBS)
 
 # Verilog-A model, compiled by OpenVAF; the bench "model" compiles its own copy
 model:

@@ -182,15 +182,21 @@ def model_deck(deck_path, osdi, parameters, vdd):
 
 # parameter extraction
 
-def read_sweep(path, count=len(CELLS)):
-    """Differential input and each cell's output current of a wrdata dc sweep."""
+def load_record(path):
+    """A wrdata record as a 2-D array, or ModelError for a missing or garbled file."""
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"{path.name} is missing")
     try:
-        data = np.loadtxt(path, ndmin=2)
+        return np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise ModelError(f"{path.name}: {error}") from None
+
+
+def read_sweep(path, count=len(CELLS)):
+    """Differential input and each cell's output current of a wrdata dc sweep."""
+    path = Path(path)
+    data = load_record(path)
     if data.shape[1] != 2 * (count + 1) or data.shape[0] < 5:
         raise ModelError(f"{path.name}: {data.shape[0]} rows of {data.shape[1]} columns, "
                          f"expected at least 5 of {2 * (count + 1)}")
@@ -262,12 +268,7 @@ def read_impedances(folder, index):
     z = np.zeros((len(NODES), len(NODES)), complex)
     for column in range(len(NODES)):
         path = Path(folder) / f"model_z_{index}_{column + 1}.txt"
-        if not path.is_file():
-            raise ModelError(f"{path.name} is missing")
-        try:
-            row = np.loadtxt(path, ndmin=2)
-        except ValueError as error:
-            raise ModelError(f"{path.name}: {error}") from None
+        row = load_record(path)
         if row.shape != (1, 3 * len(NODES)) or not np.all(np.isfinite(row)):
             raise ModelError(f"{path.name}: expected one row of {3 * len(NODES)} numbers")
         z[:, column] = row[0, 1::3] + 1j * row[0, 2::3]

@@ -1,8 +1,8 @@
 """Datasheet plots from the records of a sign-off or bench run.
 
 Run as `python3 -m aal.plots RESPONSE_FOLDER IMPULSE_FOLDER`, each a folder
-of one corner's run of that bench. It writes doc/response.png and
-doc/impulse.png, which the README names with the run that made them.
+of one corner's run of that bench. It writes doc/response.png,
+doc/impulse.png and, from the GDS in build/gds, doc/layout.png.
 """
 
 import argparse
@@ -10,6 +10,7 @@ import os
 import sys
 from pathlib import Path
 
+import gdstk
 import matplotlib
 
 matplotlib.use("Agg")
@@ -19,6 +20,11 @@ import numpy as np  # noqa: E402
 from aal import hs, impulse_fit  # noqa: E402
 
 RANGES = ("30", "120")
+
+# layers of the layout plot, (layer, datatype): colour, drawn bottom up
+LAYOUT_LAYERS = [((64, 20), "#e8e0a0"), ((65, 20), "#4caf50"), ((66, 20), "#e53935"),
+                 ((66, 13), "#8e24aa"), ((68, 20), "#1e88e5"), ((69, 20), "#90a4ae"),
+                 ((89, 44), "#ff9800")]
 
 
 def find(root, name):
@@ -61,15 +67,34 @@ def impulse_plot(root, out):
     fig.savefig(out, dpi=80)
 
 
+def layout_plot(gds_dir, out):
+    fig, axes = plt.subplots(1, 2, figsize=(8, 4))
+    for axis, name in zip(axes, ("replica_cell", "replica_bias")):
+        cell = gdstk.read_gds(os.path.join(gds_dir, f"{name}.gds")).top_level()[0]
+        polygons = cell.get_polygons()
+        for (layer, datatype), colour in LAYOUT_LAYERS:
+            for polygon in polygons:
+                if polygon.layer == layer and polygon.datatype == datatype:
+                    axis.fill(*polygon.points.T, color=colour, alpha=0.6, linewidth=0)
+        (x0, y0), (x1, y1) = cell.bounding_box()
+        axis.set_title(f"{name}, {x1 - x0:.0f} x {y1 - y0:.0f} um")
+        axis.set_aspect("equal")
+        axis.set_xlabel("um")
+    fig.tight_layout()
+    fig.savefig(out, dpi=80)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("response", help="folder with response_30.txt and response_120.txt")
     parser.add_argument("impulse", help="folder with impulse_30.txt and impulse_120.txt")
+    parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args()
     os.makedirs(args.out, exist_ok=True)
     response_plot(args.response, os.path.join(args.out, "response.png"))
     impulse_plot(args.impulse, os.path.join(args.out, "impulse.png"))
+    layout_plot(args.gds, os.path.join(args.out, "layout.png"))
 
 
 if __name__ == "__main__":

@@ -38,14 +38,14 @@ foreach range 30 120
     alterparam range_sel=1
     reset
   end
-  tran 50u 10m 0 50u
+  tran 50u 4m 0 50u
   let idd = -i(vdd)
-  meas tran idd_avg avg idd from=5m to=10m
+  meas tran idd_avg avg idd from=2m to=4m
   let total = 1e9 * idd_avg
   echo "idd_{$range}_na = $&total"
   let blocks = 0
   foreach block stack reg cmfb bias vcgen divider
-    meas tran block_avg avg i(v$block) from=5m to=10m
+    meas tran block_avg avg i(v$block) from=2m to=4m
     let block_na = 1e9 * block_avg
     let blocks = blocks + block_na
     echo "idd_{$range}_{$block}_na = $&block_na"

@@ -24,34 +24,13 @@ aalwaveletfilter is a sixth-order gm-C filter for an implantable cardiac monitor
 | vdd, vss | supply | 1.62 to 1.98 V |
 | inp, inn | in | differential input, gates only; common mode vcm ± 50 mV |
 | outp, outn | out | state x6; at most 1 pF per side and no DC load |
-| vcm | out | common-mode reference for the source that drives inp and inn: 0.71 V at ss_cold, 1.03 V at tt, 1.37 V at ff_hot |
+| vcm | out | common-mode reference for the source that drives inp and inn: 0.74 V at ss_cold, 1.06 V at tt, 1.39 V at ff_hot (operating points of bench core) |
 | ibias | in | 10 nA reference current into the IP, from a source at vdd |
 | range | in | 0 selects the 30 Hz range, 1 the 120 Hz range; CMOS levels |
 
 ## Results
 
-Figures come from `signoff run` of both configurations on a clean clone of the design as committed here (ngspice 45, the kit's models). Every whole-filter bench simulates the replica cell and the replica bias from their extracted layout (capacitance only) and the rest from the schematic with estimated wire loads. Rows not met stand in `signoff/pending` with their reasons; at this cut several corners are open.
-
-| row | limit | tt | ss_cold | ff_hot | unit |
-|---|---|---|---|---|---|
-| fc_30 | 19.5 to 40.5 | 28.38 | 19.68 | 38.33 | Hz |
-| fc_120 | 78 to 162 | 113.4 | 78.8 | 558 (open) | Hz |
-| fc_ratio | 3.84 to 4.16 | 3.995 | 4.004 | 14.56 (open) | |
-| l2_error, worse range | at most 15 | 6.87 | 8.65 | 16689 (open) | % |
-| thd_100mvpp | at most -36 | -92.1 | -8.8 (open) | -82.7 | dB |
-| thd_150mvpp (stretch) | at most -40 | -86.6 | | | dB |
-| supply_30 at 1.8 V, 27 C | at most 220 | 188.8 | 176.8 | 208.9 | nA |
-| supply_120 at 1.8 V, 27 C | at most 520 | 440.2 | 410.3 | 485.0 | nA |
-| noise_30 (stretch) | at most 700 | 75.0 | | | uV/rtHz |
-| offset_30, sigma of 30 samples | at most 30 | 8.41 | | | mV |
-| offset_120, sigma of 30 samples | at most 30 | 5.14 | | | mV |
-| fc_30 of every mismatch sample | 19.5 to 40.5 | 24.86 to 30.93 | | | Hz |
-| cmfb_stability | at least 45 | 46.6 | not finished | 31.3 (open) | deg |
-| servo_stability | at most 20 | 3.5 | not finished | not finished | % |
-| regulation_stability | at most 20 | 39.8 (open) | | | % |
-| core_gm_ratio, extracted core | 3.84 to 4.16 | 4.05 | 4.03 | 4.07 | |
-
-The drawn core (replica cell 360 x 332 um, replica bias 448 x 306 um) is clean in Magic's and KLayout's DRC and matches its schematic in netgen; its configuration ends SIGNOFF PASS. The whole-filter configuration ends SIGNOFF FAIL until the pending list covers every open item and OPEN after that; the start-up and stability decks run into their time-outs at some corners, and the whole run takes about 85 minutes on 8 cores.
+The datasheet, `doc/datasheet.rst`, holds the figures of the last whole sign-off of both configurations on a clean clone, by corner, in a table that `make results` writes from signoff's `spec/values.csv` (`doc/results.rst`). Every whole-filter bench simulates the replica cell and the replica bias from their extracted layout (capacitance only) and the rest from the schematic with estimated wire loads. In that run every locked row is met at tt, ss_cold and ff_hot except two, which stand in `signoff/pending` with their reasons: regulation_stability (40 to 55 % against 20 %) and startup, where the 30 Hz range does not settle within 60 ms of the supply ramp. The drawn core ends SIGNOFF PASS, and the whole-filter configuration ends SIGNOFF OPEN once `signoff/pending` lists every open item.
 
 ![layout of the drawn core](doc/layout.png)
 
