@@ -13,7 +13,9 @@ save v(outp) v(outn)
 op
 let offset_mv = 1000 * (v(outp) - v(outn))
 echo "out_offset_30_mv = $&offset_mv"
-ac dec 50 2 1k
+* a decade around each range's peak, since every ac point costs a full
+* factorisation of the whole filter
+ac dec 40 10 100
 let gain = abs(v(outp) - v(outn))
 let slope = deriv(gain)
 meas ac fc_30_hz when slope=0 fall=1
@@ -24,7 +26,7 @@ reset
 op
 let offset_mv = 1000 * (v(outp) - v(outn))
 echo "out_offset_120_mv = $&offset_mv"
-ac dec 50 2 1k
+ac dec 40 40 400
 let gain = abs(v(outp) - v(outn))
 let slope = deriv(gain)
 meas ac fc_120_hz when slope=0 fall=1
