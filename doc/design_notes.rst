@@ -554,6 +554,66 @@ vcgen slew assist
    within 15 minutes of simulation, so it was not pursued. vcgen has no
    slew assist now.
 
+vc overshoot on the 30 Hz range
+   After the supply ramp on the 30 Hz range the filter still did not settle
+   within 80 ms. vc swung between 0.91 and 1.34 V in a cycle of 2 ms, VTUNE
+   drifted to 4 to 9 mV against 22.4 mV, and the state common modes stayed
+   0.1 to 0.3 V above vcm (30 Hz ramp of bench ``startup``, tt, extracted
+   replica bias with a replica cell of two M2 copies a side). The VTUNE servo
+   is not the cause. With VTUNE held at 22.4 mV by an ideal source, and with
+   V\ :sub:`R` at 80 mV, vc ran in the same cycle (same ramp, tt, schematic
+   replica bias and cell).
+
+   On this range the drains sit 27 mV below vdd, so a vc about 20 mV above
+   its working point starves every M2. vcgen's amplifier raised vc at about
+   0.37 V/ms, while a drain can rise only as fast as the M2 sink current
+   charges the compensation capacitor (0.6 nA into 3.7 pF, about 0.16 V/ms).
+   vc overshot, every regulation loop saturated with M4 off, and on the way
+   back each M4 came on late and pulled its drain 0.2 V down, which the
+   amplifier answered with the next overshoot. vcgen's start path fired in
+   every cycle and made the swing larger. At each drop the replica saw about
+   seven times its working V\ :sub:`DS` and lifted replica_outp by 0.11 V,
+   a little more than the target current took off before the next drop, so
+   VTUNE walked down.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change in vcgen (30 Hz ramp, tt, schematic replica bias and cell)
+        - Result
+      * - start path removed
+        - cycle of 3.4 ms, vc from 0.95 to 1.24 V
+      * - tail halved to about 5 nA
+        - vc in place within 12 ms, but still cycling at 60 ms with the
+          extracted replica bias and cell
+      * - compensation capacitor a quarter of the cells'
+        - vc in place within 4 ms, but vcgen's own loop oscillated at
+          2.6 kHz
+      * - hold (kept)
+        - vc in place within 8 ms
+
+   The hold is a copy of M2 on vcgen's drain weighed against 3/4 of the M2
+   sink current. While the copy carries less, a switch cuts the source side
+   of the amplifier's output, so vc cannot run ahead of the drains. At
+   power-up the sink side then brings vc down from vdd, which replaces the
+   start path. The hold is off at every operating point, and the feed has
+   four devices instead of two to carry the copy's current. Bench
+   ``startup`` reads 13.5 ms on the 30 Hz range and 23.4 ms on the 120 Hz
+   range, ``stability`` reads 56.1° and a servo overshoot of 2.5 %, and
+   ``response`` reads 28.83 and 114.91 Hz as before (tt, extracted replica
+   bias and cell).
+
+   The end of the 30 Hz settling is the servo's own approach, with a time
+   constant of about 20 ms, so the figure depends on where VTUNE stands when
+   vc comes into place. A variant of the hold that kept the old start sense
+   on regulate read 38.6 ms (same ramp, tt, extracted). At ss_cold and ff_hot
+   the cycle is gone (it ran at ff_hot before), but VTUNE is still 10 % high
+   and 10 % low at 60 ms (bench ``startup``, extracted), so the 30 Hz range
+   misses 50 ms there. At ss_cold the servo starts from its limit, where the
+   reset of replica_outp during the vbp assist leaves it. Without that reset
+   the 30 Hz range settles in 18.7 ms at ss_cold, while at ff_hot VTUNE is
+   still 14 % low at 60 ms (same ramp, schematic replica bias and cell).
+
 Bench times
    Wall-clock time of one bench at one corner on this 8-core machine while
    other simulations shared it (``signoff sim``): response 1.7 to 2.5
