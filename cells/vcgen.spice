@@ -5,12 +5,9 @@
 * replica half-cell; a bias source stands in for the input strings, and the
 * regulation devices are those of a deltagm side, so drain sits where the
 * cells' drain nodes sit for the same vc
-* the feed must exceed the current of M2 and its copy in the hold below, about
-* 1.05 nA, even at 14 mV across it (ss_cold)
+* the feed must exceed the M2 current of about 0.6 nA even at 14 mV across it (ss_cold)
 xfeed1 drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=20 ad=10.2 as=10.2 pd=70.6 ps=70.6
 xfeed2 drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=20 ad=10.2 as=10.2 pd=70.6 ps=70.6
-xfeed3 drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=20 ad=10.2 as=10.2 pd=70.6 ps=70.6
-xfeed4 drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=20 ad=10.2 as=10.2 pd=70.6 ps=70.6
 xm2 replica_h vc drain vdd sky130_fd_pr__pfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xm3_1 replica_h_1 vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm3_2 replica_h_2 vbn replica_h_1 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -42,35 +39,22 @@ xloadb side_b side_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58
 
 * output, sources side b and sinks side a with a current gain of three; the
 * pole on vc must sit well above the servo crossover on the 120 Hz range
-xoutp1 vc side_b source_side vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xoutp2 vc side_b source_side vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xoutp3 vc side_b source_side vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoutp1 vc side_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoutp2 vc side_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoutp3 vc side_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xturn turn side_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xturnn turn turn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoutn1 vc turn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoutn2 vc turn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoutn3 vc turn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* hold: while a copy of M2 on drain carries less than 3/4 of the M2 sink current,
-* the source side of the output is cut off, so vc cannot run ahead of the drains,
-* which rise at only about 0.16 V/ms. On the 30 Hz range every M2 starves about
-* 20 mV above the working vc, and without the hold the filter ran in a limit cycle
-* after power-up. The hold also brings vc down from vdd at power-up
-xstarve_copy starve vc drain vdd sky130_fd_pr__pfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xstarve_reference1 starve_1 vbn vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=20 ad=1.09 as=1.09 pd=8.08 ps=8.08
-xstarve_reference2 starve_2 vbn starve_1 vss sky130_fd_pr__nfet_01v8 w=3.75 l=20 ad=1.09 as=1.09 pd=8.08 ps=8.08
-xstarve_reference3 starve_3 vbn starve_2 vss sky130_fd_pr__nfet_01v8 w=3.75 l=20 ad=1.09 as=1.09 pd=8.08 ps=8.08
-xstarve_reference4 starve_4 vbn starve_3 vss sky130_fd_pr__nfet_01v8 w=3.75 l=20 ad=1.09 as=1.09 pd=8.08 ps=8.08
-xstarve_reference5 starve_5 vbn starve_4 vss sky130_fd_pr__nfet_01v8 w=3.75 l=20 ad=1.09 as=1.09 pd=8.08 ps=8.08
-xstarve_reference6 starve_6 vbn starve_5 vss sky130_fd_pr__nfet_01v8 w=3.75 l=20 ad=1.09 as=1.09 pd=8.08 ps=8.08
-xstarve_reference7 starve_7 vbn starve_6 vss sky130_fd_pr__nfet_01v8 w=3.75 l=20 ad=1.09 as=1.09 pd=8.08 ps=8.08
-xstarve_reference8 starve_8 vbn starve_7 vss sky130_fd_pr__nfet_01v8 w=3.75 l=20 ad=1.09 as=1.09 pd=8.08 ps=8.08
-xstarve_reference9 starve_9 vbn starve_8 vss sky130_fd_pr__nfet_01v8 w=3.75 l=20 ad=1.09 as=1.09 pd=8.08 ps=8.08
-xstarve_reference10 starve vbn starve_9 vss sky130_fd_pr__nfet_01v8 w=3.75 l=20 ad=1.09 as=1.09 pd=8.08 ps=8.08
-xhold_sense hold starve vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xhold_load1 hold_mid vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhold_load2 hold vbn hold_mid vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhold_switch source_side hold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* vc too high turns M2 and M4 of the replica off, so drain rests at vdd and
+* the amplifier sees only VTUNE; the replica M4 gate then reaches vdd and this
+* path pulls vc down
+xstart_sense start regulate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xstart_reference start vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xstart_switch start_mid start vc vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstart_limit start_mid vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * 2 pF holds vtune_sel through the charge that the range switches dump at each edge
 xvtune_hold vtune_sel vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32

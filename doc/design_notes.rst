@@ -589,30 +589,35 @@ vc overshoot on the 30 Hz range
       * - compensation capacitor a quarter of the cells'
         - vc in place within 4 ms, but vcgen's own loop oscillated at
           2.6 kHz
-      * - hold (kept)
+      * - hold (taken out again, below)
         - vc in place within 8 ms
 
    The hold is a copy of M2 on vcgen's drain weighed against 3/4 of the M2
    sink current. While the copy carries less, a switch cuts the source side
-   of the amplifier's output, so vc cannot run ahead of the drains. At
-   power-up the sink side then brings vc down from vdd, which replaces the
-   start path. The hold is off at every operating point, and the feed has
-   four devices instead of two to carry the copy's current. Bench
-   ``startup`` reads 13.5 ms on the 30 Hz range and 23.4 ms on the 120 Hz
-   range, ``stability`` reads 56.1° and a servo overshoot of 2.5 %, and
-   ``response`` reads 28.83 and 114.91 Hz as before (tt, extracted replica
-   bias and cell).
+   of the amplifier's output, so vc cannot run ahead of the drains, and at
+   power-up the sink side brings vc down from vdd in place of the start
+   path. On its own benches it worked: ``startup`` read 13.5 ms on the
+   30 Hz range and 23.4 ms on the 120 Hz range at tt, ``stability`` 56.1°
+   and a servo overshoot of 2.5 %, and ``response`` 28.83 and 114.91 Hz
+   as before (tt, extracted replica bias and cell). At ss_cold and ff_hot
+   the 30 Hz ramp still read 60 ms, with VTUNE 10 % off at the end of the
+   window while vc and the state common modes were in place by 16 ms.
 
-   The end of the 30 Hz settling is the servo's own approach, with a time
-   constant of about 20 ms, so the figure depends on where VTUNE stands when
-   vc comes into place. A variant of the hold that kept the old start sense
-   on regulate read 38.6 ms (same ramp, tt, extracted). At ss_cold and ff_hot
-   the cycle is gone (it ran at ff_hot before), but VTUNE is still 10 % high
-   and 10 % low at 60 ms (bench ``startup``, extracted), so the 30 Hz range
-   misses 50 ms there. At ss_cold the servo starts from its limit, where the
-   reset of replica_outp during the vbp assist leaves it. Without that reset
-   the 30 Hz range settles in 18.7 ms at ss_cold, while at ff_hot VTUNE is
-   still 14 % low at 60 ms (same ramp, schematic replica bias and cell).
+   The hold was taken out again, because it gives vcgen a second operating
+   point. With vc high every M2 starves, the copy starves too and the hold
+   keeps vc high, which is self-consistent. The clean-clone ``signoff run``
+   found it in two places where no nodeset steers the solver: the core
+   bench read a gm ratio of 1 at tt (VTUNE had no effect on the cells), and
+   the supply bench read 627 nA on both ranges at ss_cold. A start-up aid
+   for vc must not be able to hold itself, so the next attempt needs a
+   detector whose on state is not an operating point, for example one that
+   is released by the supply ramp rather than by the drains.
+
+   The 30 Hz tail at the corners is the servo's own approach from where
+   its power-up aids leave VTUNE, with a time constant of about 20 ms.
+   Without the replica_outp reset during the vbp assist a schematic
+   prototype settled in 18.7 ms at ss_cold, but at ff_hot VTUNE was still
+   14 % low at 60 ms (30 Hz ramp, schematic replica bias).
 
 Bench times
    Wall-clock time of one bench at one corner on this 8-core machine while
