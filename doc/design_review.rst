@@ -182,9 +182,9 @@ Findings
      - The replica is its own fixed-size cell: strings four times wider and
        longer than a filter unit, M2 and its sink doubled as exact copies of
        the cells' own, sinks of 3200 um\ :sup:`2`, and master and target
-       units of four times the first cut's area. Its output spreads by 5.2 %
-       sigma over mean at tt, just over the 5 % budget, and stands in
-       ``signoff/pending``.
+       units of four times the first cut's area. With four copies of M2 and
+       its sink a side the output spreads by 3.0 % sigma over mean at tt
+       (bench ``cell_mismatch``, extracted).
      - rows fc_30_mismatch and fc_120_mismatch (every sample) and the
        replica row of bench ``cell_mismatch``
    * - S5
@@ -197,4 +197,50 @@ Findings
        (design notes, Common-mode coupling). The sinks on vcmfb stay small
        and each cmfb loads vcmfb with 800 um\ :sup:`2` of gate.
      - row startup at every corner, which counts a state common mode more
-       than 100 mV from vcm as unsettled
+       than 100 mV from vcm as unsettled. The 120 Hz range now settles at
+       every corner (clean-clone run of commit 11341ed).
+
+Review of the bias change
+-------------------------
+
+The change of commit 2b3df21 (R1 fed by a copy of the reference current,
+vcgen without its slew assist, the cmfb lead resistor and four M2 copies in
+the replica) was reviewed in the same way, with the requirements, the plan
+and the changed cells only. Its runs used the response bench
+with the extracted core and schematic variants of the bias. Both faults are
+open and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - F1
+     - ff, 1.8 V, 0 C, resistance and capacitance high, 30 Hz range. The
+       four M2 copies take all 2.4 nA of the replica's p side, its M4
+       carries 0.05 pA, and the servo sets the cells' VDS to 23.5 mV
+       instead of 21.8 mV. fc_ratio reads 3.75 against 3.84 (three copies
+       give 4.06).
+     - high
+     - Not fixed yet. Either three copies, which costs replica offset
+       (about 4.3 % sigma over mean by the budget), or twice the replica's
+       strings and target units so that each side carries about 6 nA.
+     - a row on the replica's M4 current on both sides and ranges, and the
+       crossing ff at 0 C with high passives
+   * - F2
+     - fs, 1.8 V, 27 C, resistance and capacitance low. R1's copy comes
+       from the vbp diode, whose sinks are not of the master's geometry, so
+       its share of the reference moves with process (4.39 nA at fs to
+       5.60 nA at sf). fc_30 reads 42.8 Hz and fc_120 170.9 Hz, outside
+       their windows.
+     - high
+     - Not fixed yet. Five master units into a PMOS diode of seven pairs,
+       mirrored by the fourteen R1 pairs, held R1's current within 5.05 to
+       5.18 nA over eight corners and brought that case to 37.8 and
+       152.2 Hz (schematic variant), for 2.5 nA more supply.
+     - the crossings fs and sf with low and high passives, and the bias
+       bench printing R1's current over the reference
+

@@ -1,0 +1,148 @@
+aalwaveletfilter datasheet
+==========================
+
+aalwaveletfilter is a sixth-order gm-C filter on SKY130 whose impulse
+response is the first derivative of a Gaussian (gauss1). Its output is the
+wavelet transform of an intracardiac electrogram at one scale, centred at
+30 Hz or at 120 Hz as the range pin selects. The filter is fully
+differential. Every transconductor is a Delta-gm cell with its input devices
+in strong-inversion triode, and one tuning voltage, VTUNE, sets all of them.
+A replica cell servoes VTUNE so that its transconductance tracks a
+res_high_po resistor that carries a copy of the reference current, and a
+res_high_po divider scales VTUNE by four between the ranges.
+
+Function
+--------
+
+The filter realises the L2 approximation of the gauss1 wavelet
+
+   H(s) = (0.16 s\ :sup:`4` − 8.32 s\ :sup:`3` + 6.64 s\ :sup:`2` − 139 s) /
+   (s\ :sup:`6` + 5.9 s\ :sup:`5` + 30.5 s\ :sup:`4` + 83.1 s\ :sup:`3` +
+   163 s\ :sup:`2` + 176 s + 93.3),
+
+frequency-scaled to each range, as an orthonormal ladder of six
+differential states (x1 to x6). The input enters at x2 and x4 and the output
+is x6. The design notes (``doc/design_notes.rst``) explain the cells and the
+choices behind them, and ``doc/model.rst`` the Verilog-A model.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - inp, inn
+     - in
+     - differential input, gates only, common mode vcm ± 50 mV
+   * - outp, outn
+     - out
+     - state x6, at most 1 pF per side and no DC load
+   * - vcm
+     - out
+     - common-mode reference for the source that drives inp and inn
+   * - ibias
+     - in
+     - 10 nA reference current into the master NMOS diode, from a source at
+       vdd
+   * - range
+     - in
+     - 0 selects the 30 Hz range and 1 the 120 Hz range, CMOS levels
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - supply
+     - 1.62 to 1.98 V
+   * - temperature
+     - 0 to 70 C
+   * - reference current
+     - 10 nA
+   * - source impedance at inp and inn
+     - 100 kΩ per side in every testbench
+   * - load at outp and outn
+     - 1 pF per side in every testbench
+
+The sign-off corners are tt (1.8 V, 27 C), ss_cold (slow transistors,
+1.62 V, 0 C, high resistance and capacitance) and ff_hot (fast transistors,
+1.98 V, 70 C, low resistance and capacitance). Offsets are untrimmed.
+
+Performance
+-----------
+
+The table comes from one ``signoff run`` of both configurations on a clean
+clone of commit 11341ed (ngspice 45, the kit's models), written by
+``make results``. Each corner column holds the value nearest the limit over
+that corner's runs, which includes the input common mode at vcm ± 50 mV
+where a row asks for it. Mismatch rows give their statistic over 30
+fixed-seed samples at tt, and the fc_30_mismatch and fc_120_mismatch rows
+the sample nearest the window's edge. "schematic" marks a bench in which at
+least one cell runs from its schematic. Every bench that uses the replica
+cell or the replica bias simulates them from their extraction, and
+"extracted" marks core_gm_ratio, which runs on the drawn core alone. On the
+30 Hz range the filter draws 179 nA at 1.8 V and 27 C (tt), which is
+322 nW against the 400 nW of the specification.
+
+.. include:: results.rst
+
+Curves
+------
+
+The curves come from ``make plots``, which runs benches ``response`` and
+``impulse`` at tt on the same commit (schematic, with the extracted core).
+The impulse plot compares the output with H(s) at the best-fit time scale
+and gain.
+
+.. image:: response.png
+
+.. image:: impulse.png
+
+Layout
+------
+
+The replica cell and the replica bias are drawn by ``layout/draw_core.py``.
+They are clean in Magic's and KLayout's DRC and match their schematics in
+netgen, and every whole-filter testbench simulates them from their
+extraction (capacitance only). The rest of the filter is simulated from its
+schematic with estimated wire loads.
+
+.. image:: layout.png
+
+Open items
+----------
+
+Two rows of the specification are not met yet. Each stands in
+``signoff/pending`` with its reason and the attempts made so far.
+
+regulation_stability
+   After the 100 us input ramp of the stability bench the drain of cell b2
+   swings 38 to 56 % past its final value on the 120 Hz range, against
+   20 %. A 1 mV step of vc overshoots by under 1 %, so the drain loops
+   themselves are damped. The swing is the loop releasing the gate-drain
+   feedthrough of the input strings after the ramp.
+
+startup
+   The 120 Hz range settles within 50 ms of the supply ramp at every
+   corner, but the 30 Hz range does not settle within the 60 ms window.
+   vcgen and the cells' drain loops run in a limit cycle of about 2 ms
+   after power-up on that range. The design notes record the attempts.
+
+The review of the bias change (``doc/design_review.rst``) found two faults
+at crossings of the specification's ranges that the sign-off corners do not
+reach: the replica's M4 turns off at ff, 0 C with high passives (fc_ratio
+3.75), and R1's current copy moves with process, so both centre frequencies
+leave their windows at fs with low passives. Both are open.
+
+The long sweeps outside CI (crossings of supply, temperature and process,
+range changes and the L2 error of mismatch samples) are described in
+``doc/crossings.rst``.

@@ -30,7 +30,7 @@ aalwaveletfilter is a sixth-order gm-C filter for an implantable cardiac monitor
 
 ## Results
 
-The datasheet, `doc/datasheet.rst`, holds the figures of the last whole sign-off of both configurations on a clean clone, by corner, in a table that `make results` writes from signoff's `spec/values.csv` (`doc/results.rst`). Every whole-filter bench simulates the replica cell and the replica bias from their extracted layout (capacitance only) and the rest from the schematic with estimated wire loads. In that run every locked row is met at tt, ss_cold and ff_hot except two, which stand in `signoff/pending` with their reasons: regulation_stability (40 to 55 % against 20 %) and startup, where the 30 Hz range does not settle within 60 ms of the supply ramp. The drawn core ends SIGNOFF PASS, and the whole-filter configuration ends SIGNOFF OPEN once `signoff/pending` lists every open item.
+The datasheet, `doc/datasheet.rst`, holds the figures of the last whole sign-off of both configurations on a clean clone, by corner, in a table that `make results` writes from signoff's `spec/values.csv` (`doc/results.rst`). Every whole-filter bench simulates the replica cell and the replica bias from their extracted layout (capacitance only) and the rest from the schematic with estimated wire loads. In that run every locked row is met at tt, ss_cold and ff_hot except two, which stand in `signoff/pending` with their reasons: regulation_stability (40 to 55 % against 20 %) and startup, where the 30 Hz range does not settle within 60 ms of the supply ramp. A review of the latest bias change found two more faults at crossings of the supply, temperature and process ranges that the sign-off corners do not reach (`doc/design_review.rst`); they are open too. The drawn core ends SIGNOFF PASS and the whole-filter configuration SIGNOFF OPEN (clean-clone run of commit 11341ed).
 
 ![layout of the drawn core](doc/layout.png)
 
