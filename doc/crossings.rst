@@ -1,0 +1,358 @@
+Crossings and range changes
+===========================
+
+The sign-off corners pair the slow transistors with the low supply and the
+fast ones with the high supply (ss_cold at 1.62 V, ff_hot at 1.98 V), and
+each keeps the passives that widen the RC spread. The specification allows
+1.62 to 1.98 V and 0 to 70 C at every process corner, so we also run each
+block's shortest bench where those ranges cross the other way, where the
+passives go against the transistors, and at the skewed corners for the
+common-mode and regulation loops. ``benches/crossings.toml`` holds these
+corners and includes ``signoff/aalwaveletfilter.toml``, so every bench is
+the one that the sign-off runs. None of these runs is part of CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd (V)
+     - Temperature (C)
+     - Passives
+   * - ss_cold_1v98
+     - ss
+     - 1.98
+     - 0
+     - res and cap high
+   * - ff_hot_1v62
+     - ff
+     - 1.62
+     - 70
+     - res and cap low
+   * - ss_rc_low
+     - ss
+     - 1.8
+     - 27
+     - res and cap low
+   * - ff_rc_high
+     - ff
+     - 1.8
+     - 27
+     - res and cap high
+   * - sf
+     - sf
+     - 1.8
+     - 27
+     - typical
+   * - fs
+     - fs
+     - 1.8
+     - 27
+     - typical
+
+The two crossings found in the design review (``doc/design_review.rst``: ff
+at 1.8 V and 0 C with high passives, fs with low passives) are not corners
+of this file and were not run.
+
+Runs
+----
+
+Every figure below comes from one of the runs in this table, all on the
+cells, benches and nodesets of commit 72f25cc, with ngspice 45 and one
+thread per ngspice process. The commits after it up to 88a770c change none
+of the cells, nodesets or benches that these runs use. "Extracted core"
+means that the replica cell and the replica bias are simulated from their
+Magic extraction of ``build/gds`` (capacitance only) and every other cell
+from its schematic. The GDS files in ``build/gds`` date from 2026-12-23,
+23:06 UTC, and were not redrawn for these runs. The CPU time is user plus
+system time from ``time``. These tables replace those of commit 384daa6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+     - Date (UTC)
+     - Netlist
+     - Wall clock (min)
+     - CPU (min)
+   * - C
+     - ``make crossings JOBS=2``, benches ``bias`` and ``stability``
+     - 2026-12-24, 00:34 to 03:00
+     - extracted core
+     - 146.0 for the whole target
+     - 150.0 for the whole target
+   * - S
+     - ``make crossings JOBS=2``, benches ``cell_loop`` and ``cell_gm``
+     - same run as C
+     - schematic (one Delta-gm cell in its fixture)
+     - (in C)
+     - (in C)
+   * - R
+     - ``make range_changes``
+     - 2026-12-23 23:54 to 2026-12-24 00:03
+     - extracted core
+     - 8.7
+     - 8.7
+   * - W
+     - ``ngspice -b run.sp`` in ``build/range_changes_wave``, a copy of
+       the deck of R that also writes the watched signals
+     - 2026-12-24, 00:11 to 00:20
+     - extracted core
+     - 9.1
+     - 9.1
+   * - M
+     - ``make l2_mismatch JOBS=2``
+     - 2026-12-24, 00:05 to 00:11
+     - extracted core
+     - 6.4
+     - 12.6
+
+Run C was made in an export of commit 72f25cc (``git archive``) with the
+same ``build/gds``, and its run folders were then copied to
+``build/crossings``. Within it the stability deck took 22.0 to 26.7 minutes
+at each corner, inside its 30-minute time-out. Every one of its 28 operating
+points at every corner falls back to true gmin stepping after dynamic gmin
+stepping fails. The one-cell benches and the bias bench took 9 to 29 s each.
+``signoff sim`` labels every whole-filter figure "on the schematic" and
+writes ``schematic`` in ``values.csv``, because some of the bench's cells
+have no layout. The run folders' ``cells.spice`` show the extracted replica
+cell and replica bias in benches ``bias``, ``stability``, ``impulse`` and
+``range_changes``.
+
+Crossing results
+----------------
+
+Each figure is the worst over both ranges (and over the nodes or cells that
+the bench reads), with the place where it was found. Rows marked stretch are
+project rows of ``benches/crossings.toml`` that gate nothing. Benches
+``bias`` and ``cell_gm`` do not run at sf and fs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (bench)
+     - Run
+     - Limit
+     - ss_cold_1v98
+     - ff_hot_1v62
+     - ss_rc_low
+     - ff_rc_high
+     - sf
+     - fs
+   * - cmfb_stability (stability), deg
+     - C
+     - at least 45
+     - 55.0 met (x1, 120 Hz)
+     - 51.7 met (x3, 120 Hz)
+     - 55.9 met (x3, 120 Hz)
+     - 55.4 met (x3, 120 Hz)
+     - 51.1 met (x3, 30 Hz)
+     - 55.8 met (x1, 120 Hz)
+   * - servo_stability (stability), %
+     - C
+     - at most 20
+     - 2.62 met (30 Hz)
+     - 0.056 met (30 Hz)
+     - 0.047 met (30 Hz)
+     - 0.018 met (120 Hz)
+     - 2.18 met (30 Hz)
+     - 0.056 met (30 Hz)
+   * - regulation_stability (stability), %
+     - C
+     - at most 20
+     - 36.9 missed (b2, 120 Hz)
+     - 45.0 missed (b2, 120 Hz)
+     - 43.6 missed (b2, 120 Hz)
+     - 38.2 missed (b2, 120 Hz)
+     - 37.3 missed (b2, 120 Hz)
+     - 44.5 missed (b2, 120 Hz)
+   * - bias_vtune_30 (bias), mV, stretch
+     - C
+     - at most 200
+     - 16.0 met
+     - 33.1 met
+     - 27.0 met
+     - 19.9 met
+     - not run
+     - not run
+   * - bias_vtune_120 (bias), mV, stretch
+     - C
+     - at most 200
+     - 83.7 met
+     - 168.9 met
+     - 132.4 met
+     - 102.9 met
+     - not run
+     - not run
+   * - cell_m4_on (cell_loop), nA
+     - S
+     - at least 0.1
+     - 1.55 met
+     - 1.31 met
+     - 1.46 met
+     - 1.46 met
+     - 1.63 met
+     - 1.29 met
+   * - cell_regulation_overshoot (cell_loop), %, stretch
+     - S
+     - at most 20
+     - 0.25 met
+     - 0.51 met
+     - 0.51 met
+     - 0.38 met
+     - 0.38 met
+     - 0.38 met
+
+Every run of every bench finished and gave its figures, so no cell of the
+table is a failed run. For comparison, the sign-off figures at tt in
+``doc/results.rst`` are 56.1° for cmfb_stability, 2.4 % for servo_stability
+and 40.3 % for regulation_stability.
+
+The servo step moves VTUNE past its final value by 2.2 and 2.6 % on the
+30 Hz range at sf and ss_cold_1v98, and by less than 0.06 % at every other
+corner and on every 120 Hz run.
+
+Bench ``cell_gm`` ran at the four corners of the first group without error,
+but no row reads it, so it has no line in the table. It sweeps its own
+temperature (0, 27 and 70 C) and holds the drains with ideal sources, so
+the crossing of supply and temperature does not reach it. The effective Δ
+of both cells is 1.000 within 0.07 %, and the largest cell's gm at 100 mV
+over that at 25 mV is 3.75 to 3.82.
+
+The bias bench puts VTUNE on the 120 Hz range at 168.9 mV at ff_hot_1v62,
+31 mV below the 200 mV where the input devices leave triode. The ratio of
+the two VTUNE values is 4.90 to 5.24 at these corners.
+
+Range changes
+-------------
+
+``make range_changes`` runs ``benches/range_changes.sp`` at tt. The filter
+starts from the operating point of the 30 Hz range, the range pin goes to
+vdd at 1 ms through a pwl on the source behind it, and back to 0 at 61 ms.
+Each change is watched for 60 ms. A change has settled once VTUNE, vcm and
+the common mode of every state are within 2 % of the new range's operating
+point and every state common mode is within 100 mV of vcm, the same rule as
+the start-up bench. The deck takes the final values of the 120 Hz range
+from an operating point with that range's nodesets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Run
+     - Settling time
+     - Limit (stretch)
+     - Result
+   * - 30 Hz to 120 Hz range
+     - R
+     - 17.2 ms
+     - 50 ms
+     - met
+   * - 120 Hz to 30 Hz range
+     - R
+     - not settled 60 ms after the change
+     - 50 ms
+     - missed
+
+The deck prints 17.2355 and 60 ms, and row range_change_settle reads the
+worse, 60 ms. Run W repeats the deck with the eight signals (VTUNE, vcm and
+the common modes of x1 to x5 and of the output) written to
+``build/range_changes_wave/waves.txt``, and it printed the same figures.
+
+After the change to the 120 Hz range VTUNE dips to 17 mV, jumps to 94 mV
+and falls back to 66 mV within 0.7 ms. From 3 ms after the change it rises
+steadily to its final 113.4 mV without passing it, and it is the last signal
+to come within 2 %. The state common modes leave vcm by up to 0.29 V in the
+first millisecond and are back within 10 mV of it 16 ms after the change.
+
+After the change back to the 30 Hz range VTUNE falls to about 28 mV within
+0.5 ms, but the state common modes start to swing at once and VTUNE slides
+down below 10 mV within 10 ms. Over the last 20 ms of the window VTUNE
+moves between 3.4 and 20.6 mV against its operating point of 22.4 mV. The
+six state common modes swing together, in phase within 0.07 ms, with a
+period of 1.6 to 1.9 ms (about 550 Hz). Each cycle is a slow fall followed
+by a jump, and the swing does not decay. Over the last 20 ms x1 runs from
+0.95 to 1.59 V, x2 from 0.64 to 1.52 V, x3 from 0.94 to 1.71 V and the
+output from 0.83 to 1.25 V, while vcm stays between 1.054 and 1.060 V. At
+the end of the window VTUNE reads 8.1 mV and the state common modes sit
+between 0.84 and 0.98 V against vcm at 1.057 V.
+
+L2 error of mismatch samples
+----------------------------
+
+``make l2_mismatch`` runs the impulse bench at tt on five fixed-seed
+mismatch samples (row l2_error_mismatch, at most 15 % on every sample,
+stretch). The L2 error is normalised against H(s) with the best-fit time
+scale and gain, on each range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample (seed)
+     - Run
+     - 30 Hz range (%)
+     - 120 Hz range (%)
+     - Worse range (%)
+     - Result
+   * - 1
+     - M
+     - 6.89
+     - 6.58
+     - 6.89
+     - met
+   * - 2
+     - M
+     - 7.17
+     - 6.99
+     - 7.17
+     - met
+   * - 3
+     - M
+     - 6.69
+     - 6.71
+     - 6.71
+     - met
+   * - 4
+     - M
+     - 6.37
+     - 6.02
+     - 6.37
+     - met
+   * - 5
+     - M
+     - 7.08
+     - 6.73
+     - 7.08
+     - met
+
+Without mismatch the same run reads 6.72 % (30 Hz) and 6.52 % (120 Hz).
+The fitted time scale of the samples spreads from 114.3 to 124.3 s\ :sup:`-1`
+on the 30 Hz range and from 477 to 514 s\ :sup:`-1` on the 120 Hz range
+(122.3 and 497.5 s\ :sup:`-1` without mismatch). Mismatch thus moves the
+centre frequencies by up to 7 %, while the L2 error, which fits the time
+scale, stays within 0.5 points of the figure without mismatch. The target also runs the other tt rows that read the
+bench: l2_error and function_tt read 6.72 %, and l2_error_cm_shift reads
+5.49 and 7.81 % with the input common mode 50 mV below and above vcm.
+
+What the misses show
+--------------------
+
+regulation_stability
+   Every corner misses, always on cell b2 on the 120 Hz range, with 36.9 to
+   45.0 % against 40.3 % at tt. On the 30 Hz range the figure is 19.2 to
+   23.6 %, so that range also misses, by up to 3.6 points, at five corners
+   (b2 at ss_cold_1v98, ff_hot_1v62, ss_rc_low and fs, b4 at sf). This is the miss
+   that ``signoff/pending`` already lists for the sign-off corners. The
+   loop itself stays damped at every crossing, since a 1 mV step of vc
+   overshoots by 0.25 to 0.51 % in bench ``cell_loop``, while the same
+   bench's input-step ringing reads 42 to 47 % at 100 mV.
+
+range_change_settle
+   The change to the 30 Hz range ends in a large, undamped oscillation of
+   every state common mode and of VTUNE, not in a slow tail. The change to
+   the 120 Hz range settles in 17.2 ms, limited by the rise of VTUNE. The
+   start-up bench also leaves the 30 Hz range unsettled after the supply
+   ramp (``signoff/pending``). Run W probed only the eight watched signals,
+   not vc or the cells' drains, so it cannot tell whether both are the same
+   limit cycle.
