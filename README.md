@@ -24,7 +24,7 @@ aalwaveletfilter is a sixth-order gm-C filter for an implantable cardiac monitor
 | vdd, vss | supply | 1.62 to 1.98 V |
 | inp, inn | in | differential input, gates only; common mode vcm ± 50 mV |
 | outp, outn | out | state x6; at most 1 pF per side and no DC load |
-| vcm | out | common-mode reference for the source that drives inp and inn: 0.74 V at ss_cold, 1.06 V at tt, 1.39 V at ff_hot (operating points of bench core) |
+| vcm | out | common-mode reference for the source that drives inp and inn: 0.74 V at ss_cold, 1.06 V at tt, 1.39 V at ff_hot (operating points of the core bench's decks with the extracted core, cells as in 11341ed) |
 | ibias | in | 10 nA reference current into the IP, from a source at vdd |
 | range | in | 0 selects the 30 Hz range, 1 the 120 Hz range; CMOS levels |
 
