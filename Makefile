@@ -43,8 +43,9 @@ signoff:
 	signoff run $(CONFIG)
 
 # Outside CI: each block's shortest bench at the crossings of the specification's
-# ranges, one run folder per corner under build/crossings, failures kept, and
-# their table in build/crossings/crossings.rst
+# ranges and the whole-filter response at the design review's crossings, one run
+# folder per corner under build/crossings, failures kept, and their table in
+# build/crossings/crossings.rst
 CROSSINGS := benches/crossings.toml
 JOBS ?= 2
 crossings:
@@ -57,9 +58,14 @@ crossings:
 	    signoff sim $(CROSSINGS) cell_loop stability --corner $$corner \
 	        --out build/crossings/$$corner -j $(JOBS) > build/crossings/$$corner.log 2>&1 || true; \
 	done
+	for corner in ff_cold_rc_high fs_rc_low sf_rc_high; do \
+	    signoff sim $(CROSSINGS) bias response --corner $$corner \
+	        --out build/crossings/$$corner -j $(JOBS) > build/crossings/$$corner.log 2>&1 || true; \
+	done
 	$(PYTHON) -m aal.crossings --config $(CROSSINGS) --out build/crossings/crossings.rst \
 	    build/crossings/ss_cold_1v98 build/crossings/ff_hot_1v62 build/crossings/ss_rc_low \
-	    build/crossings/ff_rc_high build/crossings/sf build/crossings/fs
+	    build/crossings/ff_rc_high build/crossings/sf build/crossings/fs \
+	    build/crossings/ff_cold_rc_high build/crossings/fs_rc_low build/crossings/sf_rc_high
 
 # Outside CI: the whole filter changing range both ways while running, at tt
 range_changes:

@@ -4,8 +4,9 @@
 + vdd vss
 
 * The reference current goes straight into the master diode and R1 gets its own
-* copy from vbp. Passed through R1 and the level shift into the master, it closed
-* a positive loop over vcm that held the bias in a relaxation cycle after power-up.
+* copy from master units. Passed through R1 and the level shift into the master,
+* it closed a positive loop over vcm that held the bias in a relaxation cycle
+* after power-up.
 
 * R1, eight 2.5 Mohm units for V_R = 100 mV at 5 nA
 xr1_1 r1_top r1_1 vss sky130_fd_pr__res_high_po_0p35 l=2510
@@ -17,36 +18,60 @@ xr1_6 r1_5 r1_6 vss sky130_fd_pr__res_high_po_0p35 l=2510
 xr1_7 r1_6 r1_7 vss sky130_fd_pr__res_high_po_0p35 l=2510
 xr1_8 r1_7 r1_bottom vss sky130_fd_pr__res_high_po_0p35 l=2510
 
-* R1 current, fourteen of the vbp diode's own units, 5 nA. A single device of
-* the same W/L carries 11 % less than a unit pair in weak inversion
-xr1_source1 r1_source_mid_1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xr1_source2 r1_top vbp r1_source_mid_1 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xr1_source3 r1_source_mid_2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xr1_source4 r1_top vbp r1_source_mid_2 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xr1_source5 r1_source_mid_3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xr1_source6 r1_top vbp r1_source_mid_3 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xr1_source7 r1_source_mid_4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xr1_source8 r1_top vbp r1_source_mid_4 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xr1_source9 r1_source_mid_5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xr1_source10 r1_top vbp r1_source_mid_5 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xr1_source11 r1_source_mid_6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xr1_source12 r1_top vbp r1_source_mid_6 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xr1_source13 r1_source_mid_7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xr1_source14 r1_top vbp r1_source_mid_7 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xr1_source15 r1_source_mid_8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xr1_source16 r1_top vbp r1_source_mid_8 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xr1_source17 r1_source_mid_9 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xr1_source18 r1_top vbp r1_source_mid_9 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xr1_source19 r1_source_mid_10 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xr1_source20 r1_top vbp r1_source_mid_10 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xr1_source21 r1_source_mid_11 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xr1_source22 r1_top vbp r1_source_mid_11 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xr1_source23 r1_source_mid_12 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xr1_source24 r1_top vbp r1_source_mid_12 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xr1_source25 r1_source_mid_13 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xr1_source26 r1_top vbp r1_source_mid_13 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xr1_source27 r1_source_mid_14 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xr1_source28 r1_top vbp r1_source_mid_14 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+* R1 current, 5 nA: five master units into a diode of five pairs, mirrored by
+* ten pairs. Copied from the vbp diode, whose sinks are not master units, it
+* moved from 4.4 nA at fs to 5.6 nA at sf
+xr1_sink1_1 r1_sink_1_1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr1_sink1_2 r1_sink_1_2 vbn r1_sink_1_1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr1_sink1_3 r1_sink_1_3 vbn r1_sink_1_2 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr1_sink1_4 r1_gate vbn r1_sink_1_3 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr1_sink2_1 r1_sink_2_1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr1_sink2_2 r1_sink_2_2 vbn r1_sink_2_1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr1_sink2_3 r1_sink_2_3 vbn r1_sink_2_2 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr1_sink2_4 r1_gate vbn r1_sink_2_3 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr1_sink3_1 r1_sink_3_1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr1_sink3_2 r1_sink_3_2 vbn r1_sink_3_1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr1_sink3_3 r1_sink_3_3 vbn r1_sink_3_2 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr1_sink3_4 r1_gate vbn r1_sink_3_3 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr1_sink4_1 r1_sink_4_1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr1_sink4_2 r1_sink_4_2 vbn r1_sink_4_1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr1_sink4_3 r1_sink_4_3 vbn r1_sink_4_2 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr1_sink4_4 r1_gate vbn r1_sink_4_3 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr1_sink5_1 r1_sink_5_1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr1_sink5_2 r1_sink_5_2 vbn r1_sink_5_1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr1_sink5_3 r1_sink_5_3 vbn r1_sink_5_2 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr1_sink5_4 r1_gate vbn r1_sink_5_3 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* diode and mirror of the same pair unit, w=5 l=20 twice in series at 0.5 nA
+xr1_diode1 r1_diode_mid_1 r1_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr1_diode2 r1_gate r1_gate r1_diode_mid_1 vdd sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr1_diode3 r1_diode_mid_2 r1_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr1_diode4 r1_gate r1_gate r1_diode_mid_2 vdd sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr1_diode5 r1_diode_mid_3 r1_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr1_diode6 r1_gate r1_gate r1_diode_mid_3 vdd sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr1_diode7 r1_diode_mid_4 r1_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr1_diode8 r1_gate r1_gate r1_diode_mid_4 vdd sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr1_diode9 r1_diode_mid_5 r1_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr1_diode10 r1_gate r1_gate r1_diode_mid_5 vdd sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr1_source1 r1_source_mid_1 r1_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr1_source2 r1_top r1_gate r1_source_mid_1 vdd sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr1_source3 r1_source_mid_2 r1_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr1_source4 r1_top r1_gate r1_source_mid_2 vdd sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr1_source5 r1_source_mid_3 r1_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr1_source6 r1_top r1_gate r1_source_mid_3 vdd sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr1_source7 r1_source_mid_4 r1_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr1_source8 r1_top r1_gate r1_source_mid_4 vdd sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr1_source9 r1_source_mid_5 r1_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr1_source10 r1_top r1_gate r1_source_mid_5 vdd sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr1_source11 r1_source_mid_6 r1_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr1_source12 r1_top r1_gate r1_source_mid_6 vdd sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr1_source13 r1_source_mid_7 r1_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr1_source14 r1_top r1_gate r1_source_mid_7 vdd sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr1_source15 r1_source_mid_8 r1_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr1_source16 r1_top r1_gate r1_source_mid_8 vdd sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr1_source17 r1_source_mid_9 r1_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr1_source18 r1_top r1_gate r1_source_mid_9 vdd sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr1_source19 r1_source_mid_10 r1_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr1_source20 r1_top r1_gate r1_source_mid_10 vdd sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * vcm diode at VGO 0.2 V by the saturated threshold, 2.7 nA
 xvcm1 vcm_1 vcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -201,18 +201,17 @@ xd_31 d_31 inp d_30 vdd sky130_fd_pr__pfet_01v8_lvt w=2.155 l=20 ad=0.6249 as=0.
 xd_32 n inp d_31 vdd sky130_fd_pr__pfet_01v8_lvt w=2.155 l=20 ad=0.6249 as=0.6249 pd=4.89 ps=4.89
 
 * drain regulation, p side
-* the cells' loop with four parallel copies of their M2 and M2 sink, so that
+* the cells' loop with three parallel copies of their M2 and M2 sink, so that
 * the drains sit where the cells' drains sit for the same vc. Other shapes of
 * the same W/L moved them by about 1 mV, which is 5 % of gm on the 30 Hz range.
-* Each copy takes 0.6 nA from the drain, and the p side carries only about
-* 3.2 nA on the 30 Hz range at tt and ss_cold, so a fifth copy would leave M4
-* nearly off. The loop sits inside the VTUNE servo, so it is compensated near
-* the cells' speed
-xm2p1 hp vc p vdd sky130_fd_pr__pfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ common gate, four of the cells' M2 in parallel, 4000 um2
+* Each copy takes 0.6 nA from the drain, and the p side carries only 2.4 nA on
+* the 30 Hz range at ff, 0 C with high passives, where a fourth copy left M4
+* off. The loop sits inside the VTUNE servo, so it is compensated near the
+* cells' speed
+xm2p1 hp vc p vdd sky130_fd_pr__pfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ common gate, three of the cells' M2 in parallel, 3000 um2
 xm2p2 hp vc p vdd sky130_fd_pr__pfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6
 xm2p3 hp vc p vdd sky130_fd_pr__pfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xm2p4 hp vc p vdd sky130_fd_pr__pfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xm3p1_1 m3p1_1 vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ M2 current, four of the cells' sink strings in parallel
+xm3p1_1 m3p1_1 vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ M2 current, three of the cells' sink strings in parallel
 xm3p1_2 m3p1_2 vbn m3p1_1 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm3p1_3 m3p1_3 vbn m3p1_2 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm3p1_4 m3p1_4 vbn m3p1_3 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -242,16 +241,6 @@ xm3p3_7 m3p3_7 vbn m3p3_6 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 p
 xm3p3_8 m3p3_8 vbn m3p3_7 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm3p3_9 m3p3_9 vbn m3p3_8 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm3p3_10 hp vbn m3p3_9 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm3p4_1 m3p4_1 vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm3p4_2 m3p4_2 vbn m3p4_1 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm3p4_3 m3p4_3 vbn m3p4_2 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm3p4_4 m3p4_4 vbn m3p4_3 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm3p4_5 m3p4_5 vbn m3p4_4 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm3p4_6 m3p4_6 vbn m3p4_5 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm3p4_7 m3p4_7 vbn m3p4_6 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm3p4_8 m3p4_8 vbn m3p4_7 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm3p4_9 m3p4_9 vbn m3p4_8 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm3p4_10 hp vbn m3p4_9 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xcfp p hp p vdd sky130_fd_pr__pfet_01v8 w=168 l=20 ad=48.72 as=48.72 pd=336.58 ps=336.58 $ gate on h, seven of the cells' units, because M4 now runs at less than half its former current and four units rang (23 % overshoot on a vc step at tt)
 xm6p gp hp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second stage, as in the cells
 xm5p_1 m5p_1 vbp vddr vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ second-stage load, the vbp unit
@@ -263,7 +252,6 @@ xm4p outn gp p vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.
 xm2n1 hn vc n vdd sky130_fd_pr__pfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6
 xm2n2 hn vc n vdd sky130_fd_pr__pfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6
 xm2n3 hn vc n vdd sky130_fd_pr__pfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xm2n4 hn vc n vdd sky130_fd_pr__pfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6
 xm3n1_1 m3n1_1 vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm3n1_2 m3n1_2 vbn m3n1_1 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm3n1_3 m3n1_3 vbn m3n1_2 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -294,16 +282,6 @@ xm3n3_7 m3n3_7 vbn m3n3_6 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 p
 xm3n3_8 m3n3_8 vbn m3n3_7 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm3n3_9 m3n3_9 vbn m3n3_8 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm3n3_10 hn vbn m3n3_9 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm3n4_1 m3n4_1 vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm3n4_2 m3n4_2 vbn m3n4_1 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm3n4_3 m3n4_3 vbn m3n4_2 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm3n4_4 m3n4_4 vbn m3n4_3 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm3n4_5 m3n4_5 vbn m3n4_4 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm3n4_6 m3n4_6 vbn m3n4_5 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm3n4_7 m3n4_7 vbn m3n4_6 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm3n4_8 m3n4_8 vbn m3n4_7 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm3n4_9 m3n4_9 vbn m3n4_8 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm3n4_10 hn vbn m3n4_9 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xcfn n hn n vdd sky130_fd_pr__pfet_01v8 w=168 l=20 ad=48.72 as=48.72 pd=336.58 ps=336.58
 xm6n gn hn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm5n_1 m5n_1 vbp vddr vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -139,9 +139,8 @@ startup
 
 The review of the bias change (``doc/design_review.rst``) found two faults
 at crossings of the specification's ranges that the sign-off corners do not
-reach: the replica's M4 turns off at ff, 0 C with high passives (fc_ratio
-3.75), and R1's current copy moves with process, so both centre frequencies
-leave their windows at fs with low passives. Both are open.
+reach. Both are fixed in the drawn core, and their crossings are part of
+``make crossings``.
 
 The long sweeps outside CI (crossings of supply, temperature and process,
 range changes and the L2 error of mismatch samples) are described in

@@ -619,6 +619,37 @@ vc overshoot on the 30 Hz range
    prototype settled in 18.7 ms at ss_cold, but at ff_hot VTUNE was still
    14 % low at 60 ms (30 Hz ramp, schematic replica bias).
 
+R1's current copy
+   R1's 5 nA came from fourteen pairs of the vbp diode's units, but the vbp
+   diode's sinks are not master units, so R1's share of the reference moved
+   with the skew of the NMOS against the PMOS. At fs with low passives it
+   carried 4.39 nA and the filter peaked at 42.8 and 170.9 Hz, outside both
+   windows (bench ``response``, extracted core, schematic variant of the
+   bias). Five master units now feed a diode of five PMOS pairs, and ten
+   pairs of the same unit (w = 5 um, l = 20 um, twice in series) mirror it
+   into R1. The same case reads 37.35 and 150.30 Hz, and sf with high
+   passives 21.65 and 85.94 Hz (bench ``response``, corners fs_rc_low and
+   sf_rc_high of ``benches/crossings.toml``, extracted replica bias and
+   cell). The supply rises by 2.5 nA, and the replica bias shrinks from
+   0.177 to 0.170 mm\ :sup:`2` because the new pairs are a quarter of the
+   width of the vbp units.
+
+Replica M4 at fast and cold
+   With four copies of M2 and its sink a side, the copies took all 2.4 nA
+   of the replica's p side at ff, 1.8 V, 0 C with high passives on the
+   30 Hz range. M4 was off, the servo set the cells' V\ :sub:`DS` 1.7 mV
+   too high, and fc_ratio read 3.75. Three copies take 1.8 nA, which leaves
+   M4 about 0.6 nA there, and fc_ratio reads 4.049 (bench ``response``, corner
+   ff_cold_rc_high, extracted). The price is in the replica offset. Each
+   side carries about 6.5 times the output current, so a drain mismatch
+   δ moves the output by 6.5 δ/V\ :sub:`DS`, and δ grows as the square root
+   of the copies taken away. The replica offset reads 0.0481 of sigma over
+   mean against 0.05, from 0.0296 with four copies (bench
+   ``cell_mismatch``, tt, 30 samples, extracted replica cell). Twice the
+   replica strings with four copies would hold the offset, but by estimate
+   they cost about 25 nA of supply on the 120 Hz range and 17000
+   um\ :sup:`2`.
+
 Bench times
    Wall-clock time of one bench at one corner on this 8-core machine while
    other simulations shared it (``signoff sim``): response 1.7 to 2.5

@@ -208,7 +208,7 @@ vcgen without its slew assist, the cmfb lead resistor and four M2 copies in
 the replica) was reviewed in the same way, with the requirements, the plan
 and the changed cells only. Its runs used the response bench
 with the extracted core and schematic variants of the bias. Both faults are
-open and stand in ``signoff/pending``.
+now fixed in the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -225,11 +225,14 @@ open and stand in ``signoff/pending``.
        instead of 21.8 mV. fc_ratio reads 3.75 against 3.84 (three copies
        give 4.06).
      - high
-     - Not fixed yet. Either three copies, which costs replica offset
-       (about 4.3 % sigma over mean by the budget), or twice the replica's
-       strings and target units so that each side carries about 6 nA.
-     - a row on the replica's M4 current on both sides and ranges, and the
-       crossing ff at 0 C with high passives
+     - Fixed with three copies of M2 and its sink a side. At the failing
+       case fc_ratio reads 4.049 (bench ``response``, corner
+       ff_cold_rc_high, extracted replica bias and cell). The replica
+       offset rises from 0.0296 to 0.0481 of sigma over mean against 0.05
+       (bench ``cell_mismatch``, tt, 30 samples, extracted replica cell).
+     - the corner ff_cold_rc_high of ``make crossings``; row replica_offset.
+       The extracted replica cell keeps no device names, so a row on the
+       M4 currents was not added and the crossing's fc_ratio stands in.
    * - F2
      - fs, 1.8 V, 27 C, resistance and capacitance low. R1's copy comes
        from the vbp diode, whose sinks are not of the master's geometry, so
@@ -237,10 +240,11 @@ open and stand in ``signoff/pending``.
        5.60 nA at sf). fc_30 reads 42.8 Hz and fc_120 170.9 Hz, outside
        their windows.
      - high
-     - Not fixed yet. Five master units into a PMOS diode of seven pairs,
-       mirrored by the fourteen R1 pairs, held R1's current within 5.05 to
-       5.18 nA over eight corners and brought that case to 37.8 and
-       152.2 Hz (schematic variant), for 2.5 nA more supply.
-     - the crossings fs and sf with low and high passives, and the bias
-       bench printing R1's current over the reference
-
+     - Fixed. Five master units feed a PMOS diode of five pairs, and ten
+       pairs of the same unit mirror it into R1, for 2.5 nA more supply.
+       At the failing case fc_30 reads 37.35 Hz and fc_120 150.30 Hz, and
+       at sf with high passives 21.65 and 85.94 Hz (bench ``response``,
+       corners fs_rc_low and sf_rc_high, extracted replica bias and cell).
+     - the corners fs_rc_low and sf_rc_high of ``make crossings``. R1's
+       current over the reference is not printed, because the bias bench
+       runs the extracted replica bias, which keeps no device names.

@@ -39,7 +39,7 @@ SIZES = {
     "xvcm_sink": (3, 20),
     "xshift_diode": (1, 4),
     "xshift_source": (10, 4),
-    "xr1_source": (20, 20),
+    "xr1_source": (5, 20), "xr1_diode": (5, 20), "xr1_sink": (2, 20),
     "xshift_sink": (2, 20),
     "xfollower": (0.5, 20),
     "xlimit": (20, 20), "xreset_limit": (20, 20), "xvbp_assist_limit": (20, 20),
@@ -484,8 +484,11 @@ def replica_bias():
             Mim(MIM_SIDES["xcompensation_high"], "replica_outp", "vdd"),
             Mim(MIM_SIDES["xvtune_hold"], "vtune_m", "vdd")]
 
-    # R1 current in two rows of seven vbp units, each a pair in series
-    r1_source_units = ["vdd", None, "r1_top", None] * 3 + ["vdd", None, "r1_top"]
+    # R1 current: the diode's five pairs in a row between two rows of five
+    # mirror pairs, and its five master units in a row under the master array
+    r1_source_units = ["vdd", None, "r1_top", None] * 2 + ["vdd", None, "r1_top"]
+    r1_diode_units = ["vdd", None, "r1_gate", None] * 2 + ["vdd", None, "r1_gate"]
+    r1_sink = nfet("xr1_sink", chain("vss", "r1_gate", units), "vbn")
 
     rows = [
         [("vss", [r1] + mims),
@@ -498,6 +501,7 @@ def replica_bias():
          ("r1_bottom", [pfet_lvt("xshift_source", fingers("r1_bottom", "vss", 3), "shift")])],
     ]
     rows += [[("vss", array[row])] for row in range(5)]
+    rows += [[("vss", [r1_sink] * 5)]]
     rows += [
         [("vss", [
             nfet("xvbp_sink", ["vss", None, "vbp", None, "vss", None, "vbp", None, "vss", None,
@@ -544,8 +548,9 @@ def replica_bias():
             pfet("xvbnc_source", fingers("vdd", "vbnc", 5), "vbp"),
             pfet("xvbnc_assist_limit", ["vbnc", "vbnc_assist", "vbnc"], "vbp", parts=2),
         ])],
-        [("vdd", [pfet("xr1_source", r1_source_units, "vbp")])],
-        [("vdd", [pfet("xr1_source", r1_source_units, "vbp")])],
+        [("vdd", [pfet("xr1_source", r1_source_units, "r1_gate")])],
+        [("vdd", [pfet("xr1_diode", r1_diode_units, "r1_gate")])],
+        [("vdd", [pfet("xr1_source", r1_source_units, "r1_gate")])],
     ]
     ports = ["vbn", "r1_top", "r1_bottom", "replica_outp", "replica_outn", "range", "vtune_m",
              "vc", "vcm", "vbp", "vbnc", "vbcm", "vdd", "vss"]
@@ -574,17 +579,19 @@ def replica_cell():
     cascode_p = halves("nfet", "xk", ["kp", "kp_1", "kp_2", "kp_3", "outp"], "vbnc")
     cascode_n = halves("nfet", "xk", ["kn", "kn_1", "kn_2", "kn_3", "outn"], "vbnc")
 
-    # M2, four devices on each side in p n n p p n n p. Each is drawn whole,
-    # because two halves in parallel sit about 1 mV off the cells' single device
-    # and give a 2.5 % higher gm ratio
-    m2_row = [pfet("xm2", [side, f"h{side}"], "vc") for side in "pnnppnnp"]
+    # M2, three devices on each side in p n n - p p n around a dummy. Each is
+    # drawn whole, because two halves in parallel sit about 1 mV off the cells'
+    # single device and give a 2.5 % higher gm ratio
+    m2_dummy = pfet("xm2", ["vdd", "vdd"], "vdd")
+    m2_row = [pfet("xm2", [side, f"h{side}"], "vc") if side != "-" else m2_dummy
+              for side in "pnn-ppn"]
 
-    # M2 sinks, four strings on each side, each in halves with the middle node
-    # contacted; the halves sit in common centroid over eight rows
+    # M2 sinks, three strings on each side, each in halves with the middle node
+    # contacted; the halves sit in common centroid over six rows
     middle = SEGMENTS["xm3"] // 2
     m3 = {}
     for side in "pn":
-        for copy in range(1, 5):
+        for copy in range(1, 4):
             name = f"{side}{copy}"
             inner = f"m3{name}_{middle}"
             m3[name] = (nfet("xm3", chain("vss", inner, middle), "vbn"),
@@ -595,7 +602,7 @@ def replica_cell():
         nfet("xcg", ["vss", "vss"], "gn"),
         nfet("xm6", ["gn", "vss"], "hn"),
     ]
-    pairs = [("p1", "n1"), ("n2", "p2"), ("p3", "n3"), ("n4", "p4")]
+    pairs = [("p1", "n1"), ("n2", "p2"), ("p3", "n3")]
     lower_halves = [[m3[left][0], m3[right][0]] for left, right in pairs]
     upper_halves = [[m3[right][1], m3[left][1]] for left, right in reversed(pairs)]
     upper_halves[-1] += second_stages
