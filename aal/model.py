@@ -73,6 +73,21 @@ def check_log(text, name, returncode=0):
     return text
 
 
+def run_solved(text, text_free, name, folder):
+    """Run a deck, and run it again without its nodesets if an operating point fell back to a transient.
+
+    The nodesets are the present design's operating points. A netlist that has
+    moved far from them (a planted fault, say) can miss its operating point
+    from there, and the transient fallback then ends on a state that is not
+    one (hundreds of microamperes flowing back into the supply). The second
+    run's output files replace the first's.
+    """
+    found = run_deck(text, name, folder)
+    if "Transient op" not in found:
+        return found
+    return run_deck(text_free, f"{name}_free", folder)
+
+
 def start_deck(text, name, folder):
     """As run_deck, in the background; finish_deck waits for it."""
     deck = folder / f"{name}.sp"
@@ -373,10 +388,11 @@ def characterise(folder, header, netlist):
     # at most two ngspice processes at a time
     response = start_deck(with_includes(RESPONSE_DECK, includes), "transistor_response", folder)
     try:
-        cells_text = run_deck(with_includes(CELLS_DECK, [*includes, ".include model_cells_nodeset.spice"]),
-                              "model_cells", folder)
-        nodes_text = run_deck(with_includes(NODES_DECK, [*includes, ".include model_nodes_nodeset.spice"],
-                                            drop=(".include benches/nodeset.spice",)), "model_nodes", folder)
+        cells_text = run_solved(with_includes(CELLS_DECK, [*includes, ".include model_cells_nodeset.spice"]),
+                                with_includes(CELLS_DECK, includes), "model_cells", folder)
+        drop = (".include benches/nodeset.spice",)
+        nodes_text = run_solved(with_includes(NODES_DECK, [*includes, ".include model_nodes_nodeset.spice"], drop),
+                                with_includes(NODES_DECK, includes, drop), "model_nodes", folder)
     except ModelError:
         response[2].kill()
         finish_deck(response, check=False)
@@ -468,6 +484,8 @@ def main():
         print(line)
     if fallback:
         print("note: an operating point needed ngspice's transient fallback; see the logs in", folder)
+    for log in sorted(folder.glob("*_free.log")):
+        print(f"note: {log.stem} solved its operating points again without nodesets; see {log}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
     return 0

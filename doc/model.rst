@@ -319,3 +319,13 @@ range) and the model's impulse-response L2 error rises from 6.7 % to 31.3 %,
 so row model_l2_error fails. The centre frequency moves to 23.2 Hz, which is
 still inside the window of row fc_30, and the model still follows the
 transistors within 1.7 %, so row model_fc passes.
+
+At ss_cold the patched filter is far from the nodesets of the present design,
+and its operating point fell back to a transient that ended with 480 uA
+flowing back into the supply. The bench now solves a deck again without its
+nodesets whenever an operating point needs the transient fallback. Without
+them the patched filter converges through gmin stepping at 156 and 392 nA,
+and model_l2_error reads 33.9 % (bench ``model``, ss_cold, in an export of
+commit 647ca77 with the patch applied, extracted replica bias and cell).
+That run took about 10 minutes, because every ac analysis of the deck solves
+its operating point again.
