@@ -19,7 +19,11 @@ from aal import hs
 from aal.tables import SEGMENTS
 
 # design point
-FC_DESIGN_HZ = 28.5          # G sizing point
+# G sizing point. Once R1's current came from master units, V_R followed R1
+# over the corners and a design point of 28.5 Hz spread the 30 Hz range from
+# 19.47 Hz (ss_cold) to 37.56 Hz (ff_hot), below its window of 19.5 to
+# 40.5 Hz. 4.5 % more G centres that spread in the window.
+FC_DESIGN_HZ = 28.5 * 1.045
 # Every node capacitor is this much larger than the G sizing asks, and G stays
 # as sized. With a factor of 33.54 / 28.5 the filter peaked at 25.15 Hz
 # (bench response at tt, schematic), so the factor was lowered by 25.15 / 28.5.

@@ -240,10 +240,11 @@ xstart_load2 start vbn start_load_mid vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.
 xstart_pull replica_outp start reset_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * a third of the integrator goes to vdd, so that replica_outp powers up near vdd/3,
-* close to its working point at every corner. 40 pF in all: with 20 pF the 30 Hz
-* loop rang against vcgen at ss_cold and grew into a 1 kHz oscillation
-xcompensation_low replica_outp vss sky130_fd_pr__cap_mim_m3_1 w=115 l=115
-xcompensation_high replica_outp vdd sky130_fd_pr__cap_mim_m3_1 w=82 l=82
+* close to its working point at every corner. 13 pF in all, so that VTUNE on the
+* 30 Hz range settles within about 47 ms of power-up at ss_cold. It was 40 pF while
+* vcgen could slew vc faster than the drains follow, and 20 pF then rang at 1 kHz
+xcompensation_low replica_outp vss sky130_fd_pr__cap_mim_m3_1 w=66 l=66
+xcompensation_high replica_outp vdd sky130_fd_pr__cap_mim_m3_1 w=47 l=47
 
 * vbp diode, five of the cells' regulation source units at 0.4 nA each; at 2 nA
 * vbp settles with its 180 pF of gates in about 3 ms

@@ -26,9 +26,9 @@ xm5b regulate vbp m5_mid vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=
 xcg vss regulate vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm4 vss regulate drain vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* amplifier, drain against vtune_sel. Its 8 nA tail sets how fast vc follows
-* through the gates of every M2 (about 30000 um2); at 2 nA the VTUNE servo rang
-* on the 30 Hz range
+* amplifier, drain against vtune_sel. Its 8 nA tail sets the loop gain and
+* how fast vc falls through the gates of every M2 (about 30000 um2); at 2 nA
+* the VTUNE servo rang on the 30 Hz range
 xtail1 tail_mid vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xtail2 tail vbn tail_mid vss sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xina side_a drain tail vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -37,16 +37,31 @@ xinb side_b vtune_sel tail vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 p
 xloada side_a side_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xloadb side_b side_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* output, sources side b and sinks side a with a current gain of three; the
-* pole on vc must sit well above the servo crossover on the 120 Hz range
-xoutp1 vc side_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xoutp2 vc side_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xoutp3 vc side_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xturn turn side_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* output pull-up, a fixed 5 nA from vbn units. vc must never rise faster than
+* the drains can follow, and a drain rises at most at its M2 sink current over
+* xcf (0.6 nA into 3.4 pF, 0.17 V/ms). 5 nA over the 61 pF of M2 gates on vc is
+* under half that rate at every corner, since both currents come from vbn. A
+* pull-up copied from side b (up to 30 nA) let vc run ahead, and every drain
+* loop then saturated and ran in a cycle of about 2 ms on the 30 Hz range
+xrise_reference1 rise_reference_mid vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrise_reference2 rise_gate vbn rise_reference_mid vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrise_diode1 rise_diode_mid rise_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrise_diode2 rise_gate rise_gate rise_diode_mid vdd sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrise1 rise_mid rise_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrise2 vc rise_gate rise_mid vdd sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* output pull-down, four times side a less a fixed 16.6 nA, so that it idles
+* at the pull-up current with the loop gain of a 21 nA mirror. The pole on vc
+* must sit well above the servo crossover on the 120 Hz range. Below 16.6 nA
+* the diode carries nothing and the pull-up alone moves vc
+xturn1 turn side_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn2 turn side_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn3 turn side_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn4 turn side_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoffset1 offset_mid vbn vss vss sky130_fd_pr__nfet_01v8 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58
+xoffset2 turn vbn offset_mid vss sky130_fd_pr__nfet_01v8 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58
 xturnn turn turn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xoutn1 vc turn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xoutn2 vc turn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xoutn3 vc turn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoutn vc turn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vc too high turns M2 and M4 of the replica off, so drain rests at vdd and
 * the amplifier sees only VTUNE; the replica M4 gate then reaches vdd and this

@@ -49,52 +49,71 @@ the one that the sign-off runs. None of these runs is part of CI.
      - 1.8
      - 27
      - typical
+   * - ff_cold_rc_high
+     - ff
+     - 1.8
+     - 0
+     - res and cap high
+   * - fs_rc_low
+     - fs
+     - 1.8
+     - 27
+     - res and cap low
+   * - sf_rc_high
+     - sf
+     - 1.8
+     - 27
+     - res and cap high
 
-The two crossings found in the design review (``doc/design_review.rst``: ff
-at 1.8 V and 0 C with high passives, fs with low passives) are not corners
-of this file and were not run.
+The last three corners are the crossings of the design review
+(``doc/design_review.rst``). At ff_cold_rc_high the replica's M4 must stay
+on, and at fs_rc_low and sf_rc_high R1's current copy meets transistors
+skewed against the passives. They run the bias bench and the whole-filter
+response.
 
 Runs
 ----
 
-Every figure below comes from one of the runs in this table, all on the
-cells, benches and nodesets of commit 72f25cc, with ngspice 45 and one
-thread per ngspice process. The commits after it up to 88a770c change none
-of the cells, nodesets or benches that these runs use. "Extracted core"
-means that the replica cell and the replica bias are simulated from their
-Magic extraction of ``build/gds`` (capacitance only) and every other cell
-from its schematic. The GDS files in ``build/gds`` date from 2026-12-23,
-23:06 UTC, and were not redrawn for these runs. The CPU time is user plus
-system time from ``time``. These tables replace those of commit 384daa6.
+Every figure below comes from one of the runs in this table, with ngspice
+45 and one thread per ngspice process. "Extracted core" means that the
+replica cell and the replica bias are simulated from their Magic extraction
+of ``build/gds`` (capacitance only) and every other cell from its
+schematic. The CPU time is user plus system time from ``time``.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
+     - Commit
      - Command
      - Date (UTC)
      - Netlist
      - Wall clock (min)
      - CPU (min)
    * - C
-     - ``make crossings JOBS=2``, benches ``bias`` and ``stability``
-     - 2026-12-24, 00:34 to 03:00
+     - 96dd663
+     - the ``signoff sim`` commands of ``make crossings``, benches
+       ``bias``, ``stability`` and ``response``
+     - 2026-12-24, 04:09 to 04:55
      - extracted core
-     - 146.0 for the whole target
-     - 150.0 for the whole target
+     - 46 for the whole target
+     - 133.2 for the whole target
    * - S
-     - ``make crossings JOBS=2``, benches ``cell_loop`` and ``cell_gm``
+     - 96dd663
+     - the same commands, benches ``cell_loop`` and ``cell_gm``
      - same run as C
      - schematic (one Delta-gm cell in its fixture)
      - (in C)
      - (in C)
    * - R
+     - 72f25cc
      - ``make range_changes``
      - 2026-12-23 23:54 to 2026-12-24 00:03
      - extracted core
      - 8.7
      - 8.7
    * - W
+     - 72f25cc
      - ``ngspice -b run.sp`` in ``build/range_changes_wave``, a copy of
        the deck of R that also writes the watched signals
      - 2026-12-24, 00:11 to 00:20
@@ -102,23 +121,32 @@ system time from ``time``. These tables replace those of commit 384daa6.
      - 9.1
      - 9.1
    * - M
+     - 72f25cc
      - ``make l2_mismatch JOBS=2``
      - 2026-12-24, 00:05 to 00:11
      - extracted core
      - 6.4
      - 12.6
 
-Run C was made in an export of commit 72f25cc (``git archive``) with the
-same ``build/gds``, and its run folders were then copied to
-``build/crossings``. Within it the stability deck took 22.0 to 26.7 minutes
-at each corner, inside its 30-minute time-out. Every one of its 28 operating
-points at every corner falls back to true gmin stepping after dynamic gmin
-stepping fails. The one-cell benches and the bias bench took 9 to 29 s each.
+Run C was made in an export of commit 96dd663 (``git archive``) with its
+GDS drawn by ``make layout`` at the start of the run. The target's
+``signoff sim`` commands ran in three lanes side by side, each with
+``-j 1``, so the nine corners took 46 minutes of wall clock where the
+target, one corner after the other with ``JOBS=2``, takes about two hours.
+One corner of benches ``cell_loop``, ``cell_gm``, ``bias`` and
+``stability`` took 16 to 25 minutes, almost all of it in the stability
+deck. Every one of the deck's 28 operating points at every corner falls
+back to true gmin stepping after dynamic gmin stepping fails. Benches
+``bias`` and ``response`` took 1 to 6 minutes at each review crossing.
 ``signoff sim`` labels every whole-filter figure "on the schematic" and
 writes ``schematic`` in ``values.csv``, because some of the bench's cells
 have no layout. The run folders' ``cells.spice`` show the extracted replica
-cell and replica bias in benches ``bias``, ``stability``, ``impulse`` and
-``range_changes``.
+cell and replica bias in benches ``bias``, ``stability``, ``response``,
+``impulse`` and ``range_changes``.
+
+Runs R, W and M predate the current replica cell (three copies of M2 a
+side in place of four) and R1's current copy in the replica bias. They were
+not repeated.
 
 Crossing results
 ----------------
@@ -126,7 +154,8 @@ Crossing results
 Each figure is the worst over both ranges (and over the nodes or cells that
 the bench reads), with the place where it was found. Rows marked stretch are
 project rows of ``benches/crossings.toml`` that gate nothing. Benches
-``bias`` and ``cell_gm`` do not run at sf and fs.
+``bias`` and ``cell_gm`` do not run at sf and fs, and the review crossings
+run only ``bias`` and ``response``.
 
 .. list-table::
    :header-rows: 1
@@ -143,46 +172,46 @@ project rows of ``benches/crossings.toml`` that gate nothing. Benches
    * - cmfb_stability (stability), deg
      - C
      - at least 45
-     - 55.0 met (x1, 120 Hz)
-     - 51.7 met (x3, 120 Hz)
-     - 55.9 met (x3, 120 Hz)
-     - 55.4 met (x3, 120 Hz)
-     - 51.1 met (x3, 30 Hz)
-     - 55.8 met (x1, 120 Hz)
+     - 55.1 met (x1, 30 Hz)
+     - 51.4 met (x3, 120 Hz)
+     - 55.1 met (x3, 30 Hz)
+     - 54.9 met (x3, 120 Hz)
+     - 52.3 met (x3, 30 Hz)
+     - 58.2 met (x1, 120 Hz)
    * - servo_stability (stability), %
      - C
      - at most 20
-     - 2.62 met (30 Hz)
-     - 0.056 met (30 Hz)
+     - 3.22 met (30 Hz)
+     - 0.038 met (30 Hz)
+     - 0.032 met (30 Hz)
+     - 2.71 met (30 Hz)
      - 0.047 met (30 Hz)
-     - 0.018 met (120 Hz)
-     - 2.18 met (30 Hz)
-     - 0.056 met (30 Hz)
+     - 0.046 met (30 Hz)
    * - regulation_stability (stability), %
      - C
      - at most 20
-     - 36.9 missed (b2, 120 Hz)
-     - 45.0 missed (b2, 120 Hz)
-     - 43.6 missed (b2, 120 Hz)
-     - 38.2 missed (b2, 120 Hz)
-     - 37.3 missed (b2, 120 Hz)
-     - 44.5 missed (b2, 120 Hz)
+     - 35.0 missed (b2, 120 Hz)
+     - 44.6 missed (b2, 120 Hz)
+     - 42.7 missed (b2, 120 Hz)
+     - 38.3 missed (b2, 120 Hz)
+     - 37.7 missed (b2, 120 Hz)
+     - 42.3 missed (b2, 120 Hz)
    * - bias_vtune_30 (bias), mV, stretch
      - C
      - at most 200
-     - 16.0 met
-     - 33.1 met
-     - 27.0 met
-     - 19.9 met
+     - 14.2 met
+     - 33.5 met
+     - 23.8 met
+     - 20.7 met
      - not run
      - not run
    * - bias_vtune_120 (bias), mV, stretch
      - C
      - at most 200
-     - 83.7 met
-     - 168.9 met
-     - 132.4 met
-     - 102.9 met
+     - 76.1 met
+     - 171.0 met
+     - 117.3 met
+     - 107.3 met
      - not run
      - not run
    * - cell_m4_on (cell_loop), nA
@@ -204,14 +233,65 @@ project rows of ``benches/crossings.toml`` that gate nothing. Benches
      - 0.38 met
      - 0.38 met
 
-Every run of every bench finished and gave its figures, so no cell of the
-table is a failed run. For comparison, the sign-off figures at tt in
-``doc/results.rst`` are 56.1° for cmfb_stability, 2.4 % for servo_stability
-and 40.3 % for regulation_stability.
+.. list-table::
+   :header-rows: 1
 
-The servo step moves VTUNE past its final value by 2.2 and 2.6 % on the
-30 Hz range at sf and ss_cold_1v98, and by less than 0.06 % at every other
-corner and on every 120 Hz run.
+   * - Row (bench)
+     - Run
+     - Limit
+     - ff_cold_rc_high
+     - fs_rc_low
+     - sf_rc_high
+   * - fc_30 (response), Hz
+     - C
+     - 19.5 to 40.5
+     - 23.41 met
+     - 37.36 met
+     - 21.65 met
+   * - fc_120 (response), Hz
+     - C
+     - 78 to 162
+     - 94.78 met
+     - 150.3 met
+     - 85.94 met
+   * - fc_ratio (response)
+     - C
+     - 3.84 to 4.16
+     - 4.049 met
+     - 4.023 met
+     - 3.970 met
+   * - fc_30_cm_shift (response), Hz
+     - C
+     - 19.5 to 40.5
+     - 23.22 met
+     - 37.61 met
+     - 21.43 met
+   * - fc_120_cm_shift (response), Hz
+     - C
+     - 78 to 162
+     - 94.19 met
+     - 150.3 met
+     - 85.19 met
+   * - bias_vtune_30 (bias), mV, stretch
+     - C
+     - at most 200
+     - 18.8 met
+     - 31.7 met
+     - 15.5 met
+   * - bias_vtune_120 (bias), mV, stretch
+     - C
+     - at most 200
+     - 96.7 met
+     - 159.8 met
+     - 81.1 met
+
+Every run of every bench finished and gave its figures, so no cell of the
+tables is a failed run. The limits of the response rows are those of the
+locked rows at the sign-off corners.
+
+The servo step moves VTUNE past its final value by 3.2 and 2.7 % on the
+30 Hz range at ss_cold_1v98 and ff_rc_high, and by less than 0.05 % at
+every other corner and on every 120 Hz run.
 
 Bench ``cell_gm`` ran at the four corners of the first group without error,
 but no row reads it, so it has no line in the table. It sweeps its own
@@ -220,9 +300,9 @@ the crossing of supply and temperature does not reach it. The effective Δ
 of both cells is 1.000 within 0.07 %, and the largest cell's gm at 100 mV
 over that at 25 mV is 3.75 to 3.82.
 
-The bias bench puts VTUNE on the 120 Hz range at 168.9 mV at ff_hot_1v62,
-31 mV below the 200 mV where the input devices leave triode. The ratio of
-the two VTUNE values is 4.90 to 5.24 at these corners.
+The bias bench puts VTUNE on the 120 Hz range at 171.0 mV at ff_hot_1v62,
+29 mV below the 200 mV where the input devices leave triode. The ratio of
+the two VTUNE values is 4.93 to 5.35 at the first four corners.
 
 Range changes
 -------------
@@ -339,10 +419,10 @@ What the misses show
 --------------------
 
 regulation_stability
-   Every corner misses, always on cell b2 on the 120 Hz range, with 36.9 to
-   45.0 % against 40.3 % at tt. On the 30 Hz range the figure is 19.2 to
-   23.6 %, so that range also misses, by up to 3.6 points, at five corners
-   (b2 at ss_cold_1v98, ff_hot_1v62, ss_rc_low and fs, b4 at sf). This is the miss
+   Every corner misses, always on cell b2 on the 120 Hz range, with 35.0 to
+   44.6 % against 40.3 % at tt. On the 30 Hz range the figure is 19.2 to
+   23.2 %, so that range also misses, by up to 3.2 points, at four corners
+   (b2 at ff_hot_1v62, ss_rc_low and fs, b4 at sf). This is the miss
    that ``signoff/pending`` already lists for the sign-off corners. The
    loop itself stays damped at every crossing, since a 1 mV step of vc
    overshoots by 0.25 to 0.51 % in bench ``cell_loop``, while the same

@@ -226,6 +226,21 @@ Input-step ringing
    feedthrough of the input strings during the ramp. Slower loops and Miller
    variants did not lower it.
 
+   The figure grows as the input edge slows, which a ringing loop would not
+   do. With a VTUNE of 100 mV the worse of cells d and α1f reads 17 % with
+   10 us edges, 44 % with 100 us and 83 % with 1 ms (deck of bench
+   ``cell_loop`` with its edge changed, tt, schematic). With 100 us edges the drain dips about
+   110 uV during the ramp and rises about 40 uV past its final value after
+   it, and with 1 ms edges both excursions are tiny and nearly equal. The
+   drain ends where it started, because the loop's DC gain is high. The
+   feedthrough current lasts as long as the ramp, and the loop, which
+   integrates its error through the compensation zero, gives back after the
+   ramp the charge that it took during it. Such a response has zero area, so
+   the swing past the final value tends to the main excursion as the edge
+   slows. Cancelling the feedthrough with dummy strings driven in
+   antiphase was considered and not tried, because it adds input
+   capacitance to every state node and needs a drawn match of its own.
+
 Ideal common-mode loop in cell_rout
    With a gain of 1e10 the operating point at ff_hot, 70 C and 25 mV fell
    back to a transient and settled with the sinks pulling 1.7 uA
@@ -618,6 +633,72 @@ vc overshoot on the 30 Hz range
    Without the replica_outp reset during the vbp assist a schematic
    prototype settled in 18.7 ms at ss_cold, but at ff_hot VTUNE was still
    14 % low at 60 ms (30 Hz ramp, schematic replica bias).
+
+vcgen pull-up from vbn
+   vcgen now pulls vc up with a fixed 4.7 nA copied from vbn units, and
+   pulls it down with four times side a less a fixed 16.6 nA, which idles
+   at the pull-up current. On the 61 pF of M2 gates vc can then rise at no
+   more than 0.08 V/ms, under half the rate at which a drain can follow
+   (M3's 0.6 nA into 3.4 pF), and the two rates track because both currents
+   come from vbn. The pull-up depends on no state, so it adds no operating
+   point. With the nodesets of the previous vcgen, bench ``core`` reads a
+   gm ratio of 4.046 at tt and bench ``supply`` 174.9 and 406.3 nA at
+   ss_cold. The limit cycle is gone. The range changes settle in 15.5 ms
+   (to the 120 Hz range) and 4.3 ms (back to the 30 Hz range) (bench
+   ``range_changes``, tt), and after the supply ramp the state common
+   modes of the 30 Hz range are in place within 15 to 18 ms at tt, ss_cold
+   and ff_hot (bench ``startup``). The servo step reads 2.83 % and the cmfb
+   margin 55.8° (bench ``stability``, tt). The supply rises by about 7 nA.
+   vcgen's offset grows from 4.5 to 5.1 mV at tt and from 6.9 to 11.2 mV at
+   ff_hot, which the servo takes up, because the replica cell runs on the
+   same vc. These runs were made on the schematic with the extracted core,
+   before the design point moved by 4.5 % (below).
+
+   VTUNE was still outside 2 % at 60 ms on the 30 Hz range at every corner
+   (3.5 % low at tt, 10 % high at ss_cold, 13 % low at ff_hot). The replica
+   cell's drains come up late, at about 9 ms at tt, because its h nodes are
+   coupled up at power-up and its drains then rise at 1.8 nA into 24 pF.
+   Until then the servo integrates too much replica current, VTUNE dips to
+   12 mV against its final 20.9 mV, and it recovers with the servo's time
+   constant of 20 to 27 ms on that range. With vc from an ideal source
+   (vtune_sel less VSG) VTUNE entered its 2 % only at 46 ms at tt, and at
+   ss_cold it was still falling at 60 ms (30 Hz ramp of the startup deck,
+   vcgen replaced in a copy of the deck).
+
+Servo integrator after the vcgen change
+   The servo integrator was 40 pF because with 20 pF the 30 Hz loop rang
+   against vcgen at ss_cold. With vc slewing no faster than the drains,
+   that ringing is gone, so the integrator is now 13 pF. After the supply
+   ramp the 30 Hz range settles in 16.1, 47.4 and 36.1 ms at tt, ss_cold
+   and ff_hot, and the 120 Hz range in 14.3, 15.0 and 19.2 ms (bench
+   ``startup``). A 10 % step of ibias moves VTUNE past its final value by
+   0.05, 8.97 and 0.04 % (bench ``stability``), against 2.83 and 2.97 % at tt
+   and ss_cold with 40 pF. 20 pF settled in 37.5 ms at tt, 58.9 ms at
+   ss_cold and not within 60 ms at ff_hot, where VTUNE still approached its
+   final 26.6 mV with a time constant of about 15 ms. Every run is on the
+   schematic with the extracted core and the vcgen pull-up.
+
+   The regulation figure at ss_cold moves with the integrator: 72.6 % with
+   40 pF, 68.5 % with 20 pF and 55.4 % with 13 pF (bench ``stability``,
+   cell b4 on the 120 Hz range), against 54.9 % with the vcgen before its
+   change. How the integrator reaches that figure was not traced.
+
+Design point after R1's copy
+   With R1's current from master units V\ :sub:`R` follows R1 over the
+   corners. It reads 111.5 mV at ss_cold against 100.2 mV with the old copy
+   from vbp units (operating point of the bias bench's deck, ss_cold, 30 Hz
+   range), which had carried less current there and hidden part of the RC
+   spread. The filter then peaked at 19.47 and 77.88 Hz at ss_cold, below
+   both windows, and at 37.56 and 150.0 Hz at ff_hot (bench ``response``,
+   extracted core, vcgen before its change). The synthesis now sizes G for
+   4.5 % above 28.5 Hz, and the same bench reads 29.36 and 117.28 Hz at
+   tt, 20.51 and 82.01 Hz at ss_cold (20.22 and 80.93 Hz with the input
+   common mode 50 mV low) and 39.38 and 157.45 Hz at ff_hot (39.49 and
+   157.50 Hz at the worse common mode). 4 % gave 19.95 Hz at ss_cold with
+   the low common mode, because the cells at the least unit width keep
+   their G and only their node capacitors shrink. Lowering every node
+   capacitor instead of raising G left x6 with a MIM share of 0.498, below
+   the synthesis rule of one half.
 
 R1's current copy
    R1's 5 nA came from fourteen pairs of the vbp diode's units, but the vbp

@@ -71,7 +71,7 @@ SIZES = {
 SEGMENTS = {"xa": 32, "xm3": 10, "xmaster": 4, "xvcm": 14, "xstart_copy": 10}
 
 # MIM sides and the res_high_po strips of R1 (bodies are not compared)
-MIM_SIDES = {"xcompensation_low": 115, "xcompensation_high": 82, "xvtune_hold": 32}
+MIM_SIDES = {"xcompensation_low": 66, "xcompensation_high": 47, "xvtune_hold": 32}
 R1_STRIP_LENGTH = 125.5
 
 # channel tracks (met1) and spines (met2)
