@@ -70,6 +70,8 @@ echo "drain_error_small_100mv_mv = $&err"
 * steps: 20 mV differential input at 1 ms, then vc down 1 mV at 4 ms
 * The input step pulls each p drain down. Ringing is its rise past the final value
 * after the dip, over the dip; overshoot is taken from the vc step the same way.
+* The end of the dip is found with vectors, because a level passed to meas as
+* text keeps six digits and loses a 100 uV dip on a 1.5 V drain (ss_cold)
 alterparam vstep=0.02
 alterparam vcstep=-0.001
 reset
@@ -79,8 +81,8 @@ let worst_overshoot = 0
 foreach node xbig.p xsmall.p
   meas tran final find v($node) at=3.9m
   meas tran low min v($node) from=1m to=3.9m
-  let level = low + 0.05*(final - low)
-  meas tran lowtime when v($node)=$&level fall=1 from=1m
+  let near_low = (time ge 1m) * (v($node) le low + 0.05*(final - low))
+  let lowtime = vecmin(time + 1 - near_low)
   meas tran high max v($node) from=lowtime to=3.9m
   let ringing = 100*(high - final)/(final - low)
   meas tran before find v($node) at=3.99m
@@ -105,8 +107,8 @@ let worst_overshoot = 0
 foreach node xbig.p xsmall.p
   meas tran final find v($node) at=3.9m
   meas tran low min v($node) from=1m to=3.9m
-  let level = low + 0.05*(final - low)
-  meas tran lowtime when v($node)=$&level fall=1 from=1m
+  let near_low = (time ge 1m) * (v($node) le low + 0.05*(final - low))
+  let lowtime = vecmin(time + 1 - near_low)
   meas tran high max v($node) from=lowtime to=3.9m
   let ringing = 100*(high - final)/(final - low)
   meas tran before find v($node) at=3.99m

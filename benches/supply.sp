@@ -1,6 +1,9 @@
 aalwaveletfilter supply current on both ranges and of each block, reference current included
 .include cells/filter_core.spice
-.include benches/nodeset_core.spice
+
+* No nodesets: at 1.8 V and 27 C the ss and ff runs would get the tt guesses,
+* which cost ss about 5 minutes of gmin stepping a range against about 1
+* minute with none. The currents come out the same without them.
 
 .param range_sel=0
 vdd vdd 0 {vdd}

@@ -10,8 +10,9 @@ bsrcn srcn 0 v = v(vcm) + {cm_offset} - v(sig) / 2
 
 .control
 set fourgridsize=1024
-* six periods, the last one analysed after the start-up transient
-tran 50u 200m 0 50u
+* four periods, the last one analysed after the start-up transient; six read
+* -89.76 dB at tt against -89.21 dB for four and took 40 % longer
+tran 50u 133.33333m 0 50u
 fourier 30 v(outp)-v(outn)
 let thd_db = db(thd11 / 100)
 echo "thd_db = $&thd_db"

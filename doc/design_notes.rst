@@ -482,6 +482,26 @@ Feedthrough in the regulation step
    edges and reads only the swing past the final value after the main
    excursion.
 
+A dip lost in a measure's text
+   Bench ``cell_loop`` found the end of the input-step dip with a ``meas
+   when`` at a level 5 % above the dip's bottom. The deck passed that level
+   to meas as text, which keeps six digits, and at ss_cold the 94 uV dip of
+   cell d sits on a drain at 1.52 V. The level fell below the dip, the
+   measure found the vc step at 4 ms instead, and the window of the next
+   measure was empty (clean-clone run of commit 107001f). The end of the dip
+   is now found with vector arithmetic.
+
+Operating-point guesses at the supply corners
+   The supply bench runs every process at 1.8 V and 27 C, where the
+   guesses, a polynomial in vdd through the sign-off corners, are those of
+   tt. At ss the first operating point then needed over 5 minutes of true
+   gmin stepping against about 70 s with no guesses, and the bench took
+   9.7 minutes against 2.4 (clean-clone run of commit 107001f, and the same
+   deck without nodesets). The supply bench now has none, and the currents
+   of both ranges are the same to the printed digit at tt, ss and ff. The
+   stability bench keeps its guesses, because without them its tt run
+   takes longer than the 3.9 minutes it takes with them.
+
 Start-up and range changes are slow to simulate
    A whole-filter transient from its operating point runs fast (125 ms of
    the impulse bench in about 1.5 minutes), but while every loop is still

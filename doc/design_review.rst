@@ -79,6 +79,11 @@ Findings
        drain was more than about 10 mV from vtune_sel. It held the 30 Hz
        range in a limit cycle after power-up and was removed. vc now comes
        down through vcgen's start path (design notes, "vcgen slew assist").
+       A vc that rose faster than the drains could follow kept a limit
+       cycle of about 2 ms. vcgen now pulls vc up with a fixed copy from
+       vbn units, under half the drains' rate, and the servo integrator is
+       13 pF (design notes, "vcgen pull-up from vbn" and "Servo integrator
+       after the vcgen change").
      - row startup (supply ramp on both ranges, range changes both ways)
    * - 7
      - 120 Hz range at ff_hot. Sink currents are six to eight times those of
@@ -245,6 +250,9 @@ now fixed in the drawn core.
        At the failing case fc_30 reads 37.35 Hz and fc_120 150.30 Hz, and
        at sf with high passives 21.65 and 85.94 Hz (bench ``response``,
        corners fs_rc_low and sf_rc_high, extracted replica bias and cell).
+       With the copy tracking the master, V\ :sub:`R` follows R1, and
+       ss_cold fell to 19.47 Hz on the 30 Hz range. G is now sized 4.5 %
+       higher (design notes, "Design point after R1's copy").
      - the corners fs_rc_low and sf_rc_high of ``make crossings``. R1's
        current over the reference is not printed, because the bias bench
        runs the extracted replica bias, which keeps no device names.
