@@ -112,14 +112,13 @@ schematic. The CPU time is user plus system time from ``time``.
      - extracted core
      - 8.7
      - 8.7
-   * - W
-     - 72f25cc
-     - ``ngspice -b run.sp`` in ``build/range_changes_wave``, a copy of
-       the deck of R that also writes the watched signals
-     - 2026-12-24, 00:11 to 00:20
+   * - R2
+     - 837e9b3
+     - ``make range_changes``
+     - 2026-12-24, 06:49 to 06:50
      - extracted core
-     - 9.1
-     - 9.1
+     - 0.9
+     - 0.9
    * - M
      - 72f25cc
      - ``make l2_mismatch JOBS=2``
@@ -325,38 +324,27 @@ from an operating point with that range's nodesets.
      - Limit (stretch)
      - Result
    * - 30 Hz to 120 Hz range
-     - R
-     - 17.2 ms
+     - R2
+     - 12.0 ms
      - 50 ms
      - met
    * - 120 Hz to 30 Hz range
-     - R
-     - not settled 60 ms after the change
+     - R2
+     - 4.7 ms
      - 50 ms
-     - missed
+     - met
 
-The deck prints 17.2355 and 60 ms, and row range_change_settle reads the
-worse, 60 ms. Run W repeats the deck with the eight signals (VTUNE, vcm and
-the common modes of x1 to x5 and of the output) written to
-``build/range_changes_wave/waves.txt``, and it printed the same figures.
+The deck prints 12.037 and 4.6668 ms, and row range_change_settle reads the
+worse, 12.0 ms.
 
-After the change to the 120 Hz range VTUNE dips to 17 mV, jumps to 94 mV
-and falls back to 66 mV within 0.7 ms. From 3 ms after the change it rises
-steadily to its final 113.4 mV without passing it, and it is the last signal
-to come within 2 %. The state common modes leave vcm by up to 0.29 V in the
-first millisecond and are back within 10 mV of it 16 ms after the change.
-
-After the change back to the 30 Hz range VTUNE falls to about 28 mV within
-0.5 ms, but the state common modes start to swing at once and VTUNE slides
-down below 10 mV within 10 ms. Over the last 20 ms of the window VTUNE
-moves between 3.4 and 20.6 mV against its operating point of 22.4 mV. The
-six state common modes swing together, in phase within 0.07 ms, with a
-period of 1.6 to 1.9 ms (about 550 Hz). Each cycle is a slow fall followed
-by a jump, and the swing does not decay. Over the last 20 ms x1 runs from
-0.95 to 1.59 V, x2 from 0.64 to 1.52 V, x3 from 0.94 to 1.71 V and the
-output from 0.83 to 1.25 V, while vcm stays between 1.054 and 1.060 V. At
-the end of the window VTUNE reads 8.1 mV and the state common modes sit
-between 0.84 and 0.98 V against vcm at 1.057 V.
+Run R, on commit 72f25cc, left the change back to the 30 Hz range unsettled
+60 ms later, in an undamped oscillation of about 550 Hz of every state
+common mode and of VTUNE, and its transient took 8.7 minutes. vcgen then
+raised vc faster than the cells' drains could follow, which ran every drain
+loop into the limit cycle that the design notes describe ("vc overshoot on
+the 30 Hz range"). With vc's rise limited by a fixed pull-up (design notes,
+"vcgen pull-up from vbn") the same deck settles both changes and takes
+under a minute.
 
 L2 error of mismatch samples
 ----------------------------
@@ -427,12 +415,3 @@ regulation_stability
    loop itself stays damped at every crossing, since a 1 mV step of vc
    overshoots by 0.25 to 0.51 % in bench ``cell_loop``, while the same
    bench's input-step ringing reads 42 to 47 % at 100 mV.
-
-range_change_settle
-   The change to the 30 Hz range ends in a large, undamped oscillation of
-   every state common mode and of VTUNE, not in a slow tail. The change to
-   the 120 Hz range settles in 17.2 ms, limited by the rise of VTUNE. The
-   start-up bench also leaves the 30 Hz range unsettled after the supply
-   ramp (``signoff/pending``). Run W probed only the eight watched signals,
-   not vc or the cells' drains, so it cannot tell whether both are the same
-   limit cycle.

@@ -81,7 +81,7 @@ Performance
 -----------
 
 The table comes from one ``signoff run`` of both configurations on a clean
-clone of commit 11341ed (ngspice 45, the kit's models), written by
+clone of commit 837e9b3 (ngspice 45, the kit's models), written by
 ``make results``. Each corner column holds the value nearest the limit over
 that corner's runs, which includes the input common mode at vcm ± 50 mV
 where a row asks for it. Mismatch rows give their statistic over 30
@@ -90,8 +90,12 @@ the sample nearest the window's edge. "schematic" marks a bench in which at
 least one cell runs from its schematic. Every bench that uses the replica
 cell or the replica bias simulates them from their extraction, and
 "extracted" marks core_gm_ratio, which runs on the drawn core alone. On the
-30 Hz range the filter draws 179 nA at 1.8 V and 27 C (tt), which is
-322 nW against the 400 nW of the specification.
+30 Hz range the filter draws 187.4 nA at 1.8 V and 27 C (tt), which is
+337 nW against the 400 nW of the specification. At ff it draws 206.7 nA
+on that range and 484.2 nA on the 120 Hz range, within the limits of 220
+and 520 nA. The 30 Hz figure is above the 200 nA that the plan budgets at
+1.8 V and 27 C. Of it the stacks take 109.7 nA and vcgen 40.0 nA (bench
+``supply``, same run).
 
 .. include:: results.rst
 
@@ -111,6 +115,8 @@ Layout
 ------
 
 The replica cell and the replica bias are drawn by ``layout/draw_core.py``.
+The replica cell covers 362 by 375 um (0.136 mm\ :sup:`2`) and the replica
+bias 449 by 351 um (0.158 mm\ :sup:`2`), as ``make layout`` prints them.
 They are clean in Magic's and KLayout's DRC and match their schematics in
 netgen, and every whole-filter testbench simulates them from their
 extraction (capacitance only). The rest of the filter is simulated from its
@@ -121,21 +127,16 @@ schematic with estimated wire loads.
 Open items
 ----------
 
-Two rows of the specification are not met yet. Each stands in
-``signoff/pending`` with its reason and the attempts made so far.
+One row of the specification is not met. It stands in ``signoff/pending``
+with its reason and the attempts made.
 
 regulation_stability
    After the 100 us input ramp of the stability bench the drain of cell b2
-   swings 38 to 56 % past its final value on the 120 Hz range, against
-   20 %. A 1 mV step of vc overshoots by under 1 %, so the drain loops
-   themselves are damped. The swing is the loop releasing the gate-drain
-   feedthrough of the input strings after the ramp.
-
-startup
-   The 120 Hz range settles within 50 ms of the supply ramp at every
-   corner, but the 30 Hz range does not settle within the 60 ms window.
-   vcgen and the cells' drain loops run in a limit cycle of about 2 ms
-   after power-up on that range. The design notes record the attempts.
+   or b4 swings 37.5 to 55.4 % past its final value on the 120 Hz range,
+   against 20 %. A 1 mV step of vc overshoots by under 1 %, so the drain
+   loops themselves are damped. The swing is the loop giving back, after
+   the ramp, the gate-drain feedthrough of the input strings that it
+   integrated during the ramp, and it grows as the input edge slows.
 
 The review of the bias change (``doc/design_review.rst``) found two faults
 at crossings of the specification's ranges that the sign-off corners do not

@@ -752,13 +752,61 @@ Replica M4 at fast and cold
    um\ :sup:`2`.
 
 Bench times
-   Wall-clock time of one bench at one corner on this 8-core machine while
-   other simulations shared it (``signoff sim``): response 1.7 to 2.5
-   minutes with its two common-mode offsets, impulse 3.5 to 4.5 minutes,
-   thd about 3 minutes per amplitude, supply 1 to 2 minutes, noise about
-   1 minute, cell benches under 15 s, stability 11 to 14 minutes, startup
-   9 minutes at tt and more than 15 minutes at ss_cold and ff_hot, and offset 30 minutes for its 30 samples on two cores.
-   The impulse and thd transients stay under the plan's 4 CPU minutes; the
-   start-up transient does not. The whole ``.ci/run`` on a clean clone took
-   55 minutes on 8 cores (``signoff run`` ended SIGNOFF OPEN), against the
-   plan's 30 minutes; the stability and start-up benches set that time.
+   The whole ``.ci/run`` on a clean clone of commit 837e9b3 took 15.8
+   minutes on 8 cores and 95.0 CPU minutes (user and system time of the
+   run, from ``time``), and ``signoff run`` ended SIGNOFF OPEN with
+   regulation_stability as its only open row. Each ngspice run is
+   single-threaded, so its wall-clock time in that run stands for its CPU
+   time. The table sums them by bench over the runs that ``signoff run``
+   makes (the time between the deck's and the log's last writes).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Runs
+        - Sum (min)
+        - Longest run (min)
+      * - offset
+        - 30
+        - 15.4
+        - 0.7
+      * - startup
+        - 3
+        - 13.9
+        - 5.7 (ff_hot)
+      * - stability
+        - 3
+        - 13.5
+        - 4.8 (ff_hot)
+      * - thd
+        - 6
+        - 9.7
+        - 1.8
+      * - supply
+        - 3
+        - 8.8
+        - 3.1
+      * - impulse
+        - 5
+        - 7.3
+        - 1.6
+      * - cell_mismatch
+        - 30
+        - 5.7
+        - 0.3
+      * - response
+        - 9
+        - 3.0
+        - 0.4
+      * - cell_loop, cell_rout and noise
+        - 7
+        - 1.5
+        - 0.3
+
+   The rest, about 16 CPU minutes, goes to the tests, the layout, the
+   drawn core's sign-off, the model bench and the two circuit faults. The
+   run before it, on commit 107001f, took 105.4 CPU minutes. The supply
+   bench without its guesses (13.5 to 8.8 minutes) and the thd transient
+   over four periods in place of six (15.6 to 9.7 minutes) account for the
+   difference, while the fault whose patch had failed there added its runs.

@@ -135,7 +135,7 @@ Findings
        simulate in CI and stands in ``signoff/pending``. In the
        circuit, a weak copy of the servo follower detects the stuck state
        and pulls the servo node down until VTUNE is above about 25 mV.
-     - row startup; range changes listed in ``signoff/pending``
+     - row startup; range changes in ``make range_changes`` (doc/crossings.rst)
    * - R2
      - An input common mode 50 mV above vcm lowers V\ :sub:`GO`, so the b4
        cell's drain node can carry less current than M2 takes, turning M4
@@ -202,8 +202,9 @@ Findings
        (design notes, Common-mode coupling). The sinks on vcmfb stay small
        and each cmfb loads vcmfb with 800 um\ :sup:`2` of gate.
      - row startup at every corner, which counts a state common mode more
-       than 100 mV from vcm as unsettled. The 120 Hz range now settles at
-       every corner (clean-clone run of commit 11341ed).
+       than 100 mV from vcm as unsettled. Both ranges now settle at every
+       corner, the worse within 16.1, 47.4 and 36.1 ms at tt, ss_cold and
+       ff_hot (clean-clone run of commit 837e9b3).
 
 Review of the bias change
 -------------------------

@@ -24,13 +24,13 @@ aalwaveletfilter is a sixth-order gm-C filter for an implantable cardiac monitor
 | vdd, vss | supply | 1.62 to 1.98 V |
 | inp, inn | in | differential input, gates only; common mode vcm ± 50 mV |
 | outp, outn | out | state x6; at most 1 pF per side and no DC load |
-| vcm | out | common-mode reference for the source that drives inp and inn: 0.74 V at ss_cold, 1.06 V at tt, 1.39 V at ff_hot (operating points of the core bench's decks with the extracted core, cells as in 11341ed) |
+| vcm | out | common-mode reference for the source that drives inp and inn: 0.74 V at ss_cold, 1.06 V at tt, 1.39 V at ff_hot (operating points of the core bench's decks with the extracted core, commit 837e9b3) |
 | ibias | in | 10 nA reference current into the IP, from a source at vdd |
 | range | in | 0 selects the 30 Hz range, 1 the 120 Hz range; CMOS levels |
 
 ## Results
 
-The datasheet, `doc/datasheet.rst`, holds the figures of the last whole sign-off of both configurations on a clean clone, by corner, in a table that `make results` writes from signoff's `spec/values.csv` (`doc/results.rst`). Every whole-filter bench simulates the replica cell and the replica bias from their extracted layout (capacitance only) and the rest from the schematic with estimated wire loads. In that run every locked row is met at tt, ss_cold and ff_hot except two, which stand in `signoff/pending` with their reasons: regulation_stability (40 to 55 % against 20 %) and startup, where the 30 Hz range does not settle within 60 ms of the supply ramp. A review of the latest bias change found two more faults at crossings of the supply, temperature and process ranges that the sign-off corners do not reach (`doc/design_review.rst`); they are open too. The drawn core ends SIGNOFF PASS and the whole-filter configuration SIGNOFF OPEN (clean-clone run of commit 11341ed).
+The datasheet, `doc/datasheet.rst`, holds the figures of the last whole sign-off of both configurations on a clean clone, by corner, in a table that `make results` writes from signoff's `spec/values.csv` (`doc/results.rst`). Every whole-filter bench simulates the replica cell and the replica bias from their extracted layout (capacitance only) and the rest from the schematic with estimated wire loads. In that run every locked row is met at tt, ss_cold and ff_hot except regulation_stability (37.5 to 55.4 % against 20 %), which stands in `signoff/pending` with its reason and the attempts made. The drawn core ends SIGNOFF PASS and the whole-filter configuration SIGNOFF OPEN (clean-clone run of commit 837e9b3, 15.8 minutes on 8 cores and 95 CPU minutes).
 
 ![layout of the drawn core](doc/layout.png)
 
