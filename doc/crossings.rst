@@ -91,15 +91,15 @@ schematic. The CPU time is user plus system time from ``time``.
      - Wall clock (min)
      - CPU (min)
    * - C
-     - 96dd663
+     - 837e9b3
      - the ``signoff sim`` commands of ``make crossings``, benches
        ``bias``, ``stability`` and ``response``
-     - 2026-12-24, 04:09 to 04:55
+     - 2026-12-24, 06:49 to 07:46
      - extracted core
-     - 46 for the whole target
-     - 133.2 for the whole target
+     - 57 for the whole target
+     - 154.9 for the whole target
    * - S
-     - 96dd663
+     - 837e9b3
      - the same commands, benches ``cell_loop`` and ``cell_gm``
      - same run as C
      - schematic (one Delta-gm cell in its fixture)
@@ -119,33 +119,31 @@ schematic. The CPU time is user plus system time from ``time``.
      - extracted core
      - 0.9
      - 0.9
-   * - M
-     - 72f25cc
+   * - M2
+     - 837e9b3
      - ``make l2_mismatch JOBS=2``
-     - 2026-12-24, 00:05 to 00:11
+     - 2026-12-24, 06:50 to 06:55
      - extracted core
-     - 6.4
-     - 12.6
+     - 4.7
+     - 9.1
 
-Run C was made in an export of commit 96dd663 (``git archive``) with its
+Run C was made in an export of commit 837e9b3 (``git archive``) with its
 GDS drawn by ``make layout`` at the start of the run. The target's
 ``signoff sim`` commands ran in three lanes side by side, each with
-``-j 1``, so the nine corners took 46 minutes of wall clock where the
+``-j 1``, so the nine corners took 57 minutes of wall clock where the
 target, one corner after the other with ``JOBS=2``, takes about two hours.
 One corner of benches ``cell_loop``, ``cell_gm``, ``bias`` and
-``stability`` took 16 to 25 minutes, almost all of it in the stability
-deck. Every one of the deck's 28 operating points at every corner falls
-back to true gmin stepping after dynamic gmin stepping fails. Benches
-``bias`` and ``response`` took 1 to 6 minutes at each review crossing.
-``signoff sim`` labels every whole-filter figure "on the schematic" and
-writes ``schematic`` in ``values.csv``, because some of the bench's cells
-have no layout. The run folders' ``cells.spice`` show the extracted replica
-cell and replica bias in benches ``bias``, ``stability``, ``response``,
-``impulse`` and ``range_changes``.
+``stability`` took 22 to 27 minutes, almost all of it in the stability
+deck. Benches ``bias`` and ``response`` took 1 to 8 minutes at each review
+crossing. ``signoff sim`` labels every whole-filter figure "on the
+schematic" and writes ``schematic`` in ``values.csv``, because some of the
+bench's cells have no layout. The run folders' ``cells.spice`` show the
+extracted replica cell and replica bias in benches ``bias``,
+``stability``, ``response``, ``impulse`` and ``range_changes``.
 
-Runs R, W and M predate the current replica cell (three copies of M2 a
-side in place of four) and R1's current copy in the replica bias. They were
-not repeated.
+Run R predates the vcgen pull-up, the 13 pF servo integrator, the replica
+cell with three copies of M2 a side and R1's current from master units. It
+is kept for the range change that it failed, and R2 repeats it.
 
 Crossing results
 ----------------
@@ -171,46 +169,46 @@ run only ``bias`` and ``response``.
    * - cmfb_stability (stability), deg
      - C
      - at least 45
-     - 55.1 met (x1, 30 Hz)
+     - 55.2 met (x1, 30 Hz)
      - 51.4 met (x3, 120 Hz)
-     - 55.1 met (x3, 30 Hz)
+     - 55.2 met (x3, 30 Hz)
      - 54.9 met (x3, 120 Hz)
      - 52.3 met (x3, 30 Hz)
      - 58.2 met (x1, 120 Hz)
    * - servo_stability (stability), %
      - C
      - at most 20
-     - 3.22 met (30 Hz)
-     - 0.038 met (30 Hz)
-     - 0.032 met (30 Hz)
-     - 2.71 met (30 Hz)
-     - 0.047 met (30 Hz)
+     - 10.4 met (30 Hz)
+     - 0.031 met (30 Hz)
+     - 0.022 met (30 Hz)
+     - 8.27 met (30 Hz)
+     - 8.52 met (30 Hz)
      - 0.046 met (30 Hz)
    * - regulation_stability (stability), %
      - C
      - at most 20
-     - 35.0 missed (b2, 120 Hz)
-     - 44.6 missed (b2, 120 Hz)
-     - 42.7 missed (b2, 120 Hz)
-     - 38.3 missed (b2, 120 Hz)
-     - 37.7 missed (b2, 120 Hz)
-     - 42.3 missed (b2, 120 Hz)
+     - 36.1 missed (b4, 120 Hz)
+     - 45.2 missed (b2, 120 Hz)
+     - 42.2 missed (b2, 120 Hz)
+     - 38.7 missed (b2, 120 Hz)
+     - 37.4 missed (b2, 120 Hz)
+     - 42.4 missed (b2, 120 Hz)
    * - bias_vtune_30 (bias), mV, stretch
      - C
      - at most 200
-     - 14.2 met
-     - 33.5 met
-     - 23.8 met
-     - 20.7 met
+     - 13.8 met
+     - 30.4 met
+     - 24.1 met
+     - 18.8 met
      - not run
      - not run
    * - bias_vtune_120 (bias), mV, stretch
      - C
      - at most 200
-     - 76.1 met
-     - 171.0 met
+     - 75.4 met
+     - 167.3 met
      - 117.3 met
-     - 107.3 met
+     - 105.0 met
      - not run
      - not run
    * - cell_m4_on (cell_loop), nA
@@ -244,53 +242,56 @@ run only ``bias`` and ``response``.
    * - fc_30 (response), Hz
      - C
      - 19.5 to 40.5
-     - 23.41 met
-     - 37.36 met
-     - 21.65 met
+     - 24.64 met
+     - 39.05 met
+     - 22.81 met
    * - fc_120 (response), Hz
      - C
      - 78 to 162
-     - 94.78 met
-     - 150.3 met
-     - 85.94 met
+     - 99.76 met
+     - 157.3 met
+     - 90.55 met
    * - fc_ratio (response)
      - C
      - 3.84 to 4.16
      - 4.049 met
-     - 4.023 met
+     - 4.029 met
      - 3.970 met
    * - fc_30_cm_shift (response), Hz
      - C
      - 19.5 to 40.5
-     - 23.22 met
-     - 37.61 met
-     - 21.43 met
+     - 24.45 met
+     - 39.31 met
+     - 22.59 met
    * - fc_120_cm_shift (response), Hz
      - C
      - 78 to 162
-     - 94.19 met
-     - 150.3 met
-     - 85.19 met
+     - 99.15 met
+     - 157.3 met
+     - 89.73 met
    * - bias_vtune_30 (bias), mV, stretch
      - C
      - at most 200
-     - 18.8 met
-     - 31.7 met
-     - 15.5 met
+     - 17.3 met
+     - 29.6 met
+     - 15.4 met
    * - bias_vtune_120 (bias), mV, stretch
      - C
      - at most 200
-     - 96.7 met
-     - 159.8 met
-     - 81.1 met
+     - 94.8 met
+     - 157.1 met
+     - 80.8 met
 
 Every run of every bench finished and gave its figures, so no cell of the
 tables is a failed run. The limits of the response rows are those of the
 locked rows at the sign-off corners.
 
-The servo step moves VTUNE past its final value by 3.2 and 2.7 % on the
-30 Hz range at ss_cold_1v98 and ff_rc_high, and by less than 0.05 % at
-every other corner and on every 120 Hz run.
+The servo step moves VTUNE past its final value by 8.3 to 10.4 % on the
+30 Hz range at ss_cold_1v98, ff_rc_high and sf, and by less than 0.05 % at
+every other corner and on every 120 Hz run. With the 40 pF integrator of
+commit 96dd663 the same corners read at most 3.2 %. fs_rc_low sits 3 %
+below the top of the 30 Hz window with the input common mode 50 mV high,
+close to ff_hot of the sign-off corners.
 
 Bench ``cell_gm`` ran at the four corners of the first group without error,
 but no row reads it, so it has no line in the table. It sweeps its own
@@ -299,9 +300,9 @@ the crossing of supply and temperature does not reach it. The effective Δ
 of both cells is 1.000 within 0.07 %, and the largest cell's gm at 100 mV
 over that at 25 mV is 3.75 to 3.82.
 
-The bias bench puts VTUNE on the 120 Hz range at 171.0 mV at ff_hot_1v62,
-29 mV below the 200 mV where the input devices leave triode. The ratio of
-the two VTUNE values is 4.93 to 5.35 at the first four corners.
+The bias bench puts VTUNE on the 120 Hz range at 167.3 mV at ff_hot_1v62,
+33 mV below the 200 mV where the input devices leave triode. The ratio of
+the two VTUNE values is 4.86 to 5.59 at the first four corners.
 
 Range changes
 -------------
@@ -364,54 +365,56 @@ scale and gain, on each range.
      - Worse range (%)
      - Result
    * - 1
-     - M
-     - 6.89
-     - 6.58
-     - 6.89
+     - M2
+     - 7.07
+     - 6.97
+     - 7.07
      - met
    * - 2
-     - M
-     - 7.17
-     - 6.99
-     - 7.17
+     - M2
+     - 6.68
+     - 6.64
+     - 6.68
      - met
    * - 3
-     - M
-     - 6.69
-     - 6.71
-     - 6.71
+     - M2
+     - 7.14
+     - 7.01
+     - 7.14
      - met
    * - 4
-     - M
-     - 6.37
-     - 6.02
-     - 6.37
+     - M2
+     - 6.76
+     - 6.55
+     - 6.76
      - met
    * - 5
-     - M
-     - 7.08
-     - 6.73
-     - 7.08
+     - M2
+     - 6.89
+     - 6.60
+     - 6.89
      - met
 
-Without mismatch the same run reads 6.72 % (30 Hz) and 6.52 % (120 Hz).
-The fitted time scale of the samples spreads from 114.3 to 124.3 s\ :sup:`-1`
-on the 30 Hz range and from 477 to 514 s\ :sup:`-1` on the 120 Hz range
-(122.3 and 497.5 s\ :sup:`-1` without mismatch). Mismatch thus moves the
-centre frequencies by up to 7 %, while the L2 error, which fits the time
-scale, stays within 0.5 points of the figure without mismatch. The target also runs the other tt rows that read the
-bench: l2_error and function_tt read 6.72 %, and l2_error_cm_shift reads
-5.49 and 7.81 % with the input common mode 50 mV below and above vcm.
+Without mismatch the same run reads 6.83 % (30 Hz) and 6.62 % (120 Hz).
+The fitted time scale of the samples spreads from 117.2 to 128.5 s\ :sup:`-1`
+on the 30 Hz range and from 490 to 511 s\ :sup:`-1` on the 120 Hz range
+(123.9 and 504.7 s\ :sup:`-1` without mismatch). Mismatch thus moves the
+centre frequencies by up to 5 %, while the L2 error, which fits the time
+scale, stays within 0.4 points of the figure without mismatch. The target
+also runs the other tt rows that read the bench: l2_error and function_tt
+read 6.83 %, and l2_error_cm_shift reads 5.55 and 7.96 % with the input
+common mode 50 mV below and above vcm. An earlier run of the target on
+commit 72f25cc read 6.37 to 7.17 % on the same five samples.
 
 What the misses show
 --------------------
 
 regulation_stability
-   Every corner misses, always on cell b2 on the 120 Hz range, with 35.0 to
-   44.6 % against 40.3 % at tt. On the 30 Hz range the figure is 19.2 to
-   23.2 %, so that range also misses, by up to 3.2 points, at four corners
-   (b2 at ff_hot_1v62, ss_rc_low and fs, b4 at sf). This is the miss
-   that ``signoff/pending`` already lists for the sign-off corners. The
-   loop itself stays damped at every crossing, since a 1 mV step of vc
-   overshoots by 0.25 to 0.51 % in bench ``cell_loop``, while the same
-   bench's input-step ringing reads 42 to 47 % at 100 mV.
+   Every corner misses on the 120 Hz range, with 36.1 to 45.2 % against
+   39.8 % at tt, on cell b2 except at ss_cold_1v98 (b4). On the 30 Hz range
+   the figure is 19.6 to 23.4 %, so that range also misses, by up to 3.4
+   points, at four corners (b2 at ff_hot_1v62, ss_rc_low, sf and fs). This
+   is the miss that ``signoff/pending`` already lists for the sign-off
+   corners. The loop itself stays damped at every crossing, since a 1 mV
+   step of vc overshoots by 0.25 to 0.51 % in bench ``cell_loop``, while the
+   same bench's input-step ringing reads 42 to 47 % at 100 mV.
