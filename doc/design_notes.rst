@@ -755,7 +755,9 @@ Bench times
    The whole ``.ci/run`` on a clean clone of commit 837e9b3 took 15.8
    minutes on 8 cores and 95.0 CPU minutes (user and system time of the
    run, from ``time``), and ``signoff run`` ended SIGNOFF OPEN with
-   regulation_stability as its only open row. Each ngspice run is
+   regulation_stability as its only open row. A repeat on commit df1cc95,
+   which changed only documents and the pending list, gave the same
+   figures in 15.0 minutes and 90.3 CPU minutes. Each ngspice run is
    single-threaded, so its wall-clock time in that run stands for its CPU
    time. The table sums them by bench over the runs that ``signoff run``
    makes (the time between the deck's and the log's last writes).
