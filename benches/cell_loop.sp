@@ -74,55 +74,32 @@ echo "drain_error_small_100mv_mv = $&err"
 * text keeps six digits and loses a 100 uV dip on a 1.5 V drain (ss_cold)
 alterparam vstep=0.02
 alterparam vcstep=-0.001
-reset
-tran 1u 7m
-let worst_ringing = 0
-let worst_overshoot = 0
-foreach node xbig.p xsmall.p
-  meas tran final find v($node) at=3.9m
-  meas tran low min v($node) from=1m to=3.9m
-  let near_low = (time ge 1m) * (v($node) le low + 0.05*(final - low))
-  let lowtime = vecmin(time + 1 - near_low)
-  meas tran high max v($node) from=lowtime to=3.9m
-  let ringing = 100*(high - final)/(final - low)
-  meas tran before find v($node) at=3.99m
-  meas tran after find v($node) at=6.9m
-  meas tran dip min v($node) from=4m to=6.9m
-  let overshoot = 100*(after - dip)/(before - after)
-  if ringing > worst_ringing
-    let worst_ringing = ringing
+foreach vds 100 25
+  alterparam vtune={$vds}m
+  reset
+  tran 1u 7m
+  let worst_ringing = 0
+  let worst_overshoot = 0
+  foreach node xbig.p xsmall.p
+    meas tran final find v($node) at=3.9m
+    meas tran low min v($node) from=1m to=3.9m
+    let near_low = (time ge 1m) * (v($node) le low + 0.05*(final - low))
+    let lowtime = vecmin(time + 1 - near_low)
+    meas tran high max v($node) from=lowtime to=3.9m
+    let ringing = 100*(high - final)/(final - low)
+    meas tran before find v($node) at=3.99m
+    meas tran after find v($node) at=6.9m
+    meas tran dip min v($node) from=4m to=6.9m
+    let overshoot = 100*(after - dip)/(before - after)
+    if ringing > worst_ringing
+      let worst_ringing = ringing
+    end
+    if overshoot > worst_overshoot
+      let worst_overshoot = overshoot
+    end
   end
-  if overshoot > worst_overshoot
-    let worst_overshoot = overshoot
-  end
+  echo "input_step_ringing_{$vds}mv_pct = $&worst_ringing"
+  echo "regulation_overshoot_{$vds}mv_pct = $&worst_overshoot"
 end
-echo "input_step_ringing_100mv_pct = $&worst_ringing"
-echo "regulation_overshoot_100mv_pct = $&worst_overshoot"
-
-alterparam vtune=0.025
-reset
-tran 1u 7m
-let worst_ringing = 0
-let worst_overshoot = 0
-foreach node xbig.p xsmall.p
-  meas tran final find v($node) at=3.9m
-  meas tran low min v($node) from=1m to=3.9m
-  let near_low = (time ge 1m) * (v($node) le low + 0.05*(final - low))
-  let lowtime = vecmin(time + 1 - near_low)
-  meas tran high max v($node) from=lowtime to=3.9m
-  let ringing = 100*(high - final)/(final - low)
-  meas tran before find v($node) at=3.99m
-  meas tran after find v($node) at=6.9m
-  meas tran dip min v($node) from=4m to=6.9m
-  let overshoot = 100*(after - dip)/(before - after)
-  if ringing > worst_ringing
-    let worst_ringing = ringing
-  end
-  if overshoot > worst_overshoot
-    let worst_overshoot = overshoot
-  end
-end
-echo "input_step_ringing_25mv_pct = $&worst_ringing"
-echo "regulation_overshoot_25mv_pct = $&worst_overshoot"
 .endc
 .end
