@@ -172,13 +172,15 @@ def node_exists(path, scopes):
     return node in scope["nodes"]
 
 
-def kept_nodesets(text, scopes, prefix=""):
-    """The nodesets of text for the nodes that scopes hold, with prefix taken off their names.
+def kept_nodesets(text, scopes, prefix="", temp=27.0):
+    """The nodesets of text for the nodes that scopes hold, with prefix taken off their names,
+    after the parameters that they are written in, with the run's temperature.
 
     ngspice can stop with ".nodeset syntax error" on a node that the deck
     lacks, and the decks here lack the fixture's sources or the cmfb.
     """
-    kept = []
+    kept = [re.sub(r"^\.param guess_temp=\S+", f".param guess_temp={temp:g}", line)
+            for line in text.split("\n") if line.startswith(".param ")]
     for name, value in re.findall(r"(?m)^\.nodeset v\(([^)]+)\)=(.*)$", text):
         if prefix and name.startswith(prefix):
             name = name[len(prefix):]
@@ -381,9 +383,11 @@ def characterise(folder, header, netlist):
     cells = [Path(netlist).read_text(), *((ROOT / "cells" / name).read_text() for name in
                                          ("aalwaveletfilter.spice", "filter_core.spice", "ladder_sizes.spice"))]
     scopes = netlist_scopes("\n".join([*cells, CELLS_DECK.read_text()]))
-    (folder / "model_cells_nodeset.spice").write_text(kept_nodesets(NODESET.read_text(), scopes, "xdut.xcore."))
+    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    (folder / "model_cells_nodeset.spice").write_text(
+        kept_nodesets(NODESET.read_text(), scopes, "xdut.xcore.", temp))
     scopes = netlist_scopes("\n".join([*cells, NODES_DECK.read_text()]))
-    (folder / "model_nodes_nodeset.spice").write_text(kept_nodesets(NODESET.read_text(), scopes))
+    (folder / "model_nodes_nodeset.spice").write_text(kept_nodesets(NODESET.read_text(), scopes, temp=temp))
 
     # at most two ngspice processes at a time
     response = start_deck(with_includes(RESPONSE_DECK, includes), "transistor_response", folder)

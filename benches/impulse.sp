@@ -11,6 +11,11 @@ bsrcp srcp 0 v = v(vcm) + {cm_offset} + v(sig) / 2
 bsrcn srcn 0 v = v(vcm) + {cm_offset} - v(sig) / 2
 
 .control
+* guesses for the run's temperature, which reaches a deck only through its models
+if $temp ne 27
+  alterparam guess_temp = $temp
+  reset
+end
 save v(inp) v(inn) v(outp) v(outn)
 tran 100u 125m 0 100u
 wrdata impulse_30.txt v(inp)-v(inn) v(outp)-v(outn)

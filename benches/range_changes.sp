@@ -9,6 +9,11 @@ bsrcp srcp 0 v = v(vcm) + v(sig) / 2
 bsrcn srcn 0 v = v(vcm) - v(sig) / 2
 
 .control
+* guesses for the run's temperature, which reaches a deck only through its models
+if $temp ne 27
+  alterparam guess_temp = $temp
+  reset
+end
 save v(vdd) v(xdut.xcore.vtune_sel) v(vcm) v(xdut.xcore.x1p) v(xdut.xcore.x1n)
 + v(xdut.xcore.x2p) v(xdut.xcore.x2n) v(xdut.xcore.x3p) v(xdut.xcore.x3n)
 + v(xdut.xcore.x4p) v(xdut.xcore.x4n) v(xdut.xcore.x5p) v(xdut.xcore.x5n) v(outp) v(outn)

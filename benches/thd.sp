@@ -9,6 +9,11 @@ bsrcp srcp 0 v = v(vcm) + {cm_offset} + v(sig) / 2
 bsrcn srcn 0 v = v(vcm) + {cm_offset} - v(sig) / 2
 
 .control
+* guesses for the run's temperature, which reaches a deck only through its models
+if $temp ne 27
+  alterparam guess_temp = $temp
+  reset
+end
 set fourgridsize=1024
 * four periods, the last one analysed after the start-up transient; six read
 * -89.76 dB at tt against -89.21 dB for four and took 40 % longer

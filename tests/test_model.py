@@ -268,3 +268,18 @@ def test_model_deck_replaces_the_fixture(tmp_path):
 
 def test_verilog_a_compiles(tmp_path):
     assert model.compile_model(tmp_path).stat().st_size > 0
+
+
+def test_nodesets_keep_their_parameters_at_the_run_temperature():
+    scopes = model.netlist_scopes("xtop n1 n2 cell\n.subckt cell a b\nc1 a b 1f\n.ends cell")
+    nodesets = "\n".join([
+        ".param guess_temp=27",
+        ".param guess_dt={guess_temp-27}",
+        ".nodeset v(xdut.xcore.n1)={1.0+(0.001)*guess_dt}",
+    ])
+    kept = model.kept_nodesets(nodesets, scopes, "xdut.xcore.", 70.0)
+    assert kept.split("\n")[:-1] == [
+        ".param guess_temp=70",
+        ".param guess_dt={guess_temp-27}",
+        ".nodeset v(n1)={1.0+(0.001)*guess_dt}",
+    ]
