@@ -42,30 +42,29 @@ layout:
 signoff:
 	signoff run $(CONFIG)
 
-# Outside CI: each block's shortest bench at the crossings of the specification's
-# ranges and the whole-filter response at the design review's crossings, one run
-# folder per corner under build/crossings, failures kept, and their table in
-# build/crossings/crossings.rst
+# Outside CI: each block's benches and the whole-filter response at every
+# crossing of the specification's ranges, and the other whole-filter benches
+# at the four supply and temperature crossings. One run folder per corner under
+# build/crossings, failures kept, and their table in build/crossings/crossings.rst.
+# The mismatch rows run at tt in CI alone (--samples 0 here).
 CROSSINGS := benches/crossings.toml
 JOBS ?= 2
-crossings:
+BLOCK_BENCHES := cell_gm cell_loop cell_pm cell_rout bias stability response
+FILTER_BENCHES := impulse startup thd offset supply
+SUPPLY_CROSSINGS := ss_cold_1v98 ff_hot_1v62 ff_cold_1v98 ss_hot_1v62
+OTHER_CROSSINGS := ss_rc_low ff_rc_high sf fs ff_cold_rc_high fs_rc_low sf_rc_high
+crossings: layout
 	mkdir -p build/crossings
-	for corner in ss_cold_1v98 ff_hot_1v62 ss_rc_low ff_rc_high; do \
-	    signoff sim $(CROSSINGS) cell_loop cell_gm bias stability --corner $$corner \
+	for corner in $(SUPPLY_CROSSINGS); do \
+	    signoff sim $(CROSSINGS) $(BLOCK_BENCHES) $(FILTER_BENCHES) --corner $$corner --samples 0 \
 	        --out build/crossings/$$corner -j $(JOBS) > build/crossings/$$corner.log 2>&1 || true; \
 	done
-	for corner in sf fs; do \
-	    signoff sim $(CROSSINGS) cell_loop stability --corner $$corner \
-	        --out build/crossings/$$corner -j $(JOBS) > build/crossings/$$corner.log 2>&1 || true; \
-	done
-	for corner in ff_cold_rc_high fs_rc_low sf_rc_high; do \
-	    signoff sim $(CROSSINGS) bias response --corner $$corner \
+	for corner in $(OTHER_CROSSINGS); do \
+	    signoff sim $(CROSSINGS) $(BLOCK_BENCHES) --corner $$corner --samples 0 \
 	        --out build/crossings/$$corner -j $(JOBS) > build/crossings/$$corner.log 2>&1 || true; \
 	done
 	$(PYTHON) -m aal.crossings --config $(CROSSINGS) --out build/crossings/crossings.rst \
-	    build/crossings/ss_cold_1v98 build/crossings/ff_hot_1v62 build/crossings/ss_rc_low \
-	    build/crossings/ff_rc_high build/crossings/sf build/crossings/fs \
-	    build/crossings/ff_cold_rc_high build/crossings/fs_rc_low build/crossings/sf_rc_high
+	    $(addprefix build/crossings/,$(SUPPLY_CROSSINGS) $(OTHER_CROSSINGS))
 
 # Outside CI: the whole filter changing range both ways while running, at tt
 range_changes:

@@ -16,7 +16,6 @@ import numpy as np
 from scipy import linalg, optimize, signal
 
 from aal import hs
-from aal.tables import SEGMENTS
 
 # design point
 # G sizing point. Once R1's current came from master units, V_R followed R1
@@ -30,7 +29,12 @@ FC_DESIGN_HZ = 28.5 * 1.045
 # With the bias of a copied R1 current the corners then spread the 30 Hz range
 # over about 21 to 37 Hz and the 120 Hz range over about 84 to 148 Hz, near
 # the middle of the windows of 19.5 to 40.5 Hz and 78 to 162 Hz.
-SPEED_FACTOR = 33.54 / 28.5 * 25.15 / 28.5
+# With unit strings in every cell and in the replica, the process corners at
+# 0 C and 70 C and the input common mode at vcm +- 50 mV spread the 30 Hz range
+# over 23.32 to 38.26 Hz and the 120 Hz range over 93.35 to 153.8 Hz (bench
+# response, schematic). Their geometric middles sit 6.5 % above those of the
+# windows (28.10 and 112.4 Hz), so the nodes are that much larger again.
+SPEED_FACTOR = 33.54 / 28.5 * 25.15 / 28.5 / 0.9394
 
 # least differential node capacitance for the G sizing, gates included; a node
 # whose smallest coupling cannot be drawn at the least unit width gets more
@@ -40,31 +44,35 @@ CMFB_MIM_F = 2.5e-12         # cmfb lead capacitor per side, a MIM to vcmfb
 CMFB_GATE_F = 0.05e-12       # cmfb sense gate per side
 WIRE_F = 0.03e-12            # wire-load estimate per side
 VDS_30 = 0.025               # VTUNE on the 30 Hz range
-L_UM = 160.0                 # every input string, SEGMENTS of 20 um
 
-# pfet_01v8_lvt width bins for 8 um <= L <= 20.2 um, and the part of each that we
-# draw in; the strings of a cell share one. At ff the kit refuses 0.545 to 0.55 um.
-BINS_UM = [(0.42, 0.55), (0.55, 1.0), (1.0, 3.0)]
-USABLE_UM = [(0.42, 0.54), (0.56, 0.99), (1.01, 2.99)]
-GRID_UM = 0.005
-W_UNIT_MIN_UM = USABLE_UM[0][0]
+# Every input string of every cell, and of the replica, is the same unit:
+# pfet_01v8_lvt at the least width, in segments of 16 to 20 um. Strings of
+# different widths drifted apart by up to 9 % between ss and ff at 0 C inside
+# one model bin, which spread the centre frequency, while gm times length of
+# the unit holds within 0.3 % from 16 to 20 um segments at every corner. A
+# cell's G is set by its number of parallel strings and segments per string.
+W_UNIT_UM = 0.42
+SEGMENT_MAX_UM = 20.0
+SEGMENT_MIN_UM = 16.0
+SEGMENT_GRID_UM = 0.01
+UNIT_SEGMENTS = 8            # the least cell: one string of 8 x 20 um per C
 
 # Cells allowed a delta below 1. b4 writes x4, whose offset current has no path
 # to the output at DC, so it keeps a small delta rather than raising x4 to a
-# unit cell. Its strings sit in the middle bin, with wa at its low edge; the
-# narrow bin cannot reach a delta small enough, and the wide one costs current.
+# unit cell. Its A strings have 7 segments for every 4 of C, so delta is
+# exactly 1/7 whatever the process, and two of each keep its matching.
 SMALL_DELTA = {"b4"}
-SMALL_DELTA_BIN_UM = USABLE_UM[1]
+SMALL_DELTA_SEGMENTS = (14, 8)
+SMALL_DELTA_STRINGS = 2
 
 # replica: its servo sets gm_rep = 1 / (N s R1) with N = 40 on the 30 Hz range.
 # R1 is eight res_high_po_0p35 units of l = 2510 um, 20.1 Mohm at tt, and
 # carries the share s of the reference current, which puts 100 mV across it.
-# Its strings are four times wider and longer than its filter-equivalent
-# unit, so their gm against VDS follows the cells'.
+# Its strings are unit strings, five in parallel for matching.
 REPLICA_N_30 = 40
 R1_OHM = 20.1e6
 R1_SHARE = 0.5
-REPLICA_SCALE = 4
+REPLICA_STRINGS = 5
 
 NAMES = ["alpha1", "alpha2", "alpha3", "alpha4", "alpha5", "d", "b2", "b4"]
 
@@ -184,71 +192,76 @@ def fit_sparse():
     return theta, error, start
 
 
-def gm_table(path, temp=27, vds=VDS_30, vgo=0.2):
-    widths, gms = [], []
+def length_table(path, temp=27, vds=VDS_30):
+    """gm of the 8-segment unit stack against its segment length."""
+    lengths, gms = [], []
     with open(path) as handle:
         rows = csv.DictReader(line for line in handle if not line.startswith("#"))
         for row in rows:
-            if (float(row["temp_c"]) == temp and float(row["vds_v"]) == vds
-                    and float(row["vgo_v"]) == vgo):
-                widths.append(float(row["w_um"]))
+            if float(row["temp_c"]) == temp and float(row["vds_v"]) == vds:
+                lengths.append(float(row["l_segment_um"]))
                 gms.append(float(row["gm_s"]))
-    order = np.argsort(widths)
-    return np.array(widths)[order], np.array(gms)[order]
+    order = np.argsort(lengths)
+    return np.array(lengths)[order], np.array(gms)[order]
 
 
-def cap_table(path):
-    widths, caps = [], []
+def unit_gate_cap(path):
+    """Gate capacitance of the 8 x 20 um unit stack."""
     with open(path) as handle:
         rows = csv.DictReader(line for line in handle if not line.startswith("#"))
         for row in rows:
-            widths.append(float(row["w_um"]))
-            caps.append(float(row["cgate_f"]))
-    return np.array(widths), np.array(caps)
+            if float(row["w_um"]) == W_UNIT_UM:
+                return float(row["cgate_f"])
+    raise ValueError(f"{path}: no {W_UNIT_UM} um row")
 
 
-def in_bin(w, widths, values):
-    """Table value at width w, interpolated between points of w's own model bin."""
-    low, high = next(b for b in BINS_UM if b[0] <= w <= b[1])
-    keep = (widths >= low) & (widths <= high)
-    return float(np.interp(w, widths[keep], values[keep]))
+class Strings:
+    """The unit string's gm and gate capacitance against segments and segment length."""
+
+    def __init__(self, tables):
+        self.lengths, self.gms = length_table(os.path.join(tables, "triode_length_lvt_tt.csv"))
+        self.cap = unit_gate_cap(os.path.join(tables, "gate_cap_lvt_tt.csv"))
+
+    def gm(self, segments, length):
+        if not self.lengths[0] <= length <= self.lengths[-1]:
+            raise ValueError(f"segment length {length} um is outside the table")
+        return float(np.interp(length, self.lengths, self.gms)) * UNIT_SEGMENTS / segments
+
+    def gate(self, segments, length):
+        return self.cap * segments * length / (UNIT_SEGMENTS * SEGMENT_MAX_UM)
+
+    def g(self, strings, segments_a, segments_c, length):
+        """G per output side: A is 2 x strings, C strings, both of the given segments."""
+        return strings * (2 * self.gm(segments_a, length) - self.gm(segments_c, length)) / 2
+
+    def fit(self, g_target, strings, segments_a, segments_c):
+        """Segment length on the grid for a G, or ValueError outside 16 to 20 um."""
+        def error(length):
+            return self.g(strings, segments_a, segments_c, length) - g_target
+
+        if error(SEGMENT_MIN_UM) * error(SEGMENT_MAX_UM) > 0:
+            raise ValueError(f"G = {g_target:.3e} needs segments outside "
+                             f"{SEGMENT_MIN_UM:g} to {SEGMENT_MAX_UM:g} um")
+        length = optimize.brentq(error, SEGMENT_MIN_UM, SEGMENT_MAX_UM)
+        length = round(length / SEGMENT_GRID_UM) * SEGMENT_GRID_UM
+        return min(max(length, SEGMENT_MIN_UM), SEGMENT_MAX_UM)
 
 
-def cell_g(wa, wc, gm_widths, gm_values):
-    """G per output side: A is two strings of wa, C one string of wc."""
-    return (2 * in_bin(wa, gm_widths, gm_values) - in_bin(wc, gm_widths, gm_values)) / 2
+def size_unit(g_target, strings_model):
+    """Strings, segments and segment length of a delta = 1 cell."""
+    unit = strings_model.g(1, UNIT_SEGMENTS, UNIT_SEGMENTS, SEGMENT_MAX_UM)
+    # parallel strings only past twice the unit, to keep the gates' share of each node down
+    strings = max(1, int(math.floor(g_target / unit + 1e-9)))
+    # total string length at 20 um segments, then the fewest segments that reach it
+    length = UNIT_SEGMENTS * SEGMENT_MAX_UM * strings * unit / g_target
+    segments = int(math.ceil(length / SEGMENT_MAX_UM - 1e-9))
+    return strings, segments, segments, strings_model.fit(g_target, strings, segments, segments)
 
 
-def snap(w):
-    return round(w / GRID_UM) * GRID_UM
-
-
-def size_unit(g_target, gm_widths, gm_values):
-    """Unit width of a delta = 1 cell (wa = wc), snapped to the grid and a usable bin."""
-    def g(w):
-        return cell_g(w, w, gm_widths, gm_values)
-
-    for low, top in USABLE_UM:
-        if g(low) <= g_target <= g(top):
-            w = optimize.brentq(lambda x: g(x) - g_target, low, top)
-            return min(max(snap(w), low), top)
-    # between two bins: the nearer usable edge
-    edges = [w for pair in USABLE_UM for w in pair]
-    return min(edges, key=lambda w: abs(g(w) / g_target - 1))
-
-
-def size_small_delta(g_target, gm_widths, gm_values):
-    """wa and wc in the small-delta bin for a G below the least delta = 1 cell."""
-    def g(wa, wc):
-        return cell_g(wa, wc, gm_widths, gm_values)
-
-    wa, top = SMALL_DELTA_BIN_UM
-    if not g(wa, top) * (1 - 1e-9) <= g_target <= g(wa, wa):
-        raise ValueError(f"the small-delta bin does not fit G = {g_target:.3e}")
-    if g_target <= g(wa, top):
-        return wa, top
-    wc = optimize.brentq(lambda x: g(wa, x) - g_target, wa, top)
-    return wa, min(max(snap(wc), wa), top)
+def size_small_delta(g_target, strings_model):
+    segments_a, segments_c = SMALL_DELTA_SEGMENTS
+    length = strings_model.fit(g_target, SMALL_DELTA_STRINGS, segments_a, segments_c)
+    return SMALL_DELTA_STRINGS, segments_a, segments_c, length
 
 
 def cells_of(theta):
@@ -266,7 +279,7 @@ def cells_of(theta):
 
 def node_capacitance(theta, k, g_unit_min, g_small_min, cn=CN_F):
     """Design Cn of each node: the base value, raised until every cell that
-    writes the node can be drawn at its least width."""
+    writes the node can be drawn with its longest strings."""
     design = list(cn)
     for name, coefficient, _, writes, _ in cells_of(theta):
         least = g_small_min if name in SMALL_DELTA else g_unit_min
@@ -276,34 +289,36 @@ def node_capacitance(theta, k, g_unit_min, g_small_min, cn=CN_F):
 
 
 def size_filter(theta, tables, fc=FC_DESIGN_HZ, cn=CN_F):
-    """Cell widths and node capacitors; a cell's G follows the node it writes."""
-    gm_widths, gm_values = gm_table(os.path.join(tables, "triode_lvt_tt.csv"))
-    cap_widths, cap_values = cap_table(os.path.join(tables, "gate_cap_lvt_tt.csv"))
+    """Cell strings and node capacitors; a cell's G follows the node it writes."""
+    model = Strings(tables)
     k = 2 * math.pi * fc / hs.W_PEAK
-    g_unit_min = cell_g(W_UNIT_MIN_UM, W_UNIT_MIN_UM, gm_widths, gm_values)
-    g_small_min = cell_g(*SMALL_DELTA_BIN_UM, gm_widths, gm_values)
+    g_unit_min = model.g(1, UNIT_SEGMENTS, UNIT_SEGMENTS, SEGMENT_MAX_UM)
+    g_small_min = model.g(SMALL_DELTA_STRINGS, *SMALL_DELTA_SEGMENTS, SEGMENT_MAX_UM)
     design = node_capacitance(theta, k, g_unit_min, g_small_min, cn)
 
     sized = []
     for name, coefficient, reads, writes, sign in cells_of(theta):
         g_target = coefficient * k * design[int(writes[1]) - 1]
-        if name in SMALL_DELTA and g_target < g_unit_min:
-            wa, wc = size_small_delta(g_target, gm_widths, gm_values)
+        if name in SMALL_DELTA:
+            strings, segments_a, segments_c, length = size_small_delta(g_target, model)
         else:
-            wa = wc = size_unit(g_target, gm_widths, gm_values)
-        g = cell_g(wa, wc, gm_widths, gm_values)
-        gate = float(2 * np.interp(wa, cap_widths, cap_values) + np.interp(wc, cap_widths, cap_values))
+            strings, segments_a, segments_c, length = size_unit(g_target, model)
+        gate = strings * (2 * model.gate(segments_a, length) + model.gate(segments_c, length))
         sized.append(dict(name=name, coefficient=coefficient, reads=reads, writes=writes,
-                          sign=sign, g_target=g_target, g=g, wa=wa, wc=wc,
-                          delta=2 * wa / wc - 1, gate_per_side=gate))
+                          sign=sign, g_target=g_target,
+                          g=model.g(strings, segments_a, segments_c, length),
+                          strings=strings, segments_a=segments_a, segments_c=segments_c,
+                          length=length, delta=2 * segments_c / segments_a - 1,
+                          gate_per_side=gate))
 
-    # replica strings at REPLICA_SCALE times the length carry 1/REPLICA_SCALE of
-    # the gm of the same width at the filter length
     g_replica = 1 / (REPLICA_N_30 * R1_SHARE * R1_OHM)
-    w = size_unit(g_replica * REPLICA_SCALE, gm_widths, gm_values)
+    unit = model.g(1, UNIT_SEGMENTS, UNIT_SEGMENTS, SEGMENT_MAX_UM)
+    segments = int(math.ceil(UNIT_SEGMENTS * REPLICA_STRINGS * unit / g_replica - 1e-9))
+    length = model.fit(g_replica, REPLICA_STRINGS, segments, segments)
     sized.append(dict(name="replica", coefficient=0.0, reads="ibias", writes="servo", sign=+1,
-                      g_target=g_replica, g=cell_g(w, w, gm_widths, gm_values) / REPLICA_SCALE,
-                      wa=w, wc=w, delta=1.0, gate_per_side=0.0))
+                      g_target=g_replica, g=model.g(REPLICA_STRINGS, segments, segments, length),
+                      strings=REPLICA_STRINGS, segments_a=segments, segments_c=segments,
+                      length=length, delta=1.0, gate_per_side=0.0))
 
     nodes = []
     for n in range(1, 7):
@@ -321,27 +336,37 @@ def size_filter(theta, tables, fc=FC_DESIGN_HZ, cn=CN_F):
     return k, sized, nodes
 
 
-def string_netlist(name, gate, drain, w):
+def snap(w, grid=0.005):
+    return round(w / grid) * grid
+
+
+def string_netlist(name, gate, drain, segments, length):
     """One input string, source at vdd, drain first in the chain's node names."""
-    segment = L_UM / SEGMENTS
+    w = W_UNIT_UM
     junctions = f"ad={0.29 * w:.6g} as={0.29 * w:.6g} pd={2 * (w + 0.29):.6g} ps={2 * (w + 0.29):.6g}"
-    nodes = ["vdd"] + [f"{name}_{i}" for i in range(1, SEGMENTS)] + [drain]
+    nodes = ["vdd"] + [f"{name}_{i}" for i in range(1, segments)] + [drain]
     return "".join(f"x{name}_{i + 1} {nodes[i + 1]} {gate} {nodes[i]} vdd sky130_fd_pr__pfet_01v8_lvt "
-                   f"w={w:.3f} l={segment:g} {junctions}\n" for i in range(SEGMENTS))
+                   f"w={w:.3f} l={length:.2f} {junctions}\n" for i in range(segments))
 
 
-def cell_netlist(name, wa, wc):
-    """A Delta-gm cell: A and B two strings of wa, C and D one of wc, on the shared drains.
+def cell_netlist(name, strings, segments_a, segments_c, length):
+    """A Delta-gm cell: A and B 2 x strings, C and D strings, on the shared drains.
 
     The strings are a subcircuit of their own and the cell ties M4's gates to
     the second-stage outputs, so that a bench can build the cell from the same
     two parts with its loop probe between them.
     """
-    strings = [("a1", "inp", "p", wa), ("a2", "inp", "p", wa), ("c", "inn", "p", wc),
-               ("b1", "inn", "n", wa), ("b2", "inn", "n", wa), ("d", "inp", "n", wc)]
+    chains = []
+    for i in range(1, 2 * strings + 1):
+        chains += [(f"a{i}", "inp", "p", segments_a), (f"b{i}", "inn", "n", segments_a)]
+    for i in range(1, strings + 1):
+        chains += [(f"c{i}", "inn", "p", segments_c), (f"d{i}", "inp", "n", segments_c)]
     lines = [f"\n.subckt strings_{name} inp inn p n vdd\n"]
-    lines += [string_netlist(*string) for string in strings]
+    lines += [string_netlist(*chain, length) for chain in chains]
     lines.append(f".ends strings_{name}\n")
+    lines.append(f"\n.subckt string_{name} drain gate vdd\n")
+    lines.append(string_netlist("c", "gate", "drain", segments_c, length))
+    lines.append(f".ends string_{name}\n")
     lines.append(f"\n.subckt deltagm_{name} inp inn outp outn vc vbp vbn vbnc vcmfb vdd vddr vss\n")
     lines.append(f"xstrings inp inn p n vdd strings_{name}\n")
     lines.append("xdrains p n outp outn gp gn gp gn vc vbp vbn vbnc vcmfb vdd vddr vss deltagm\n")
@@ -355,12 +380,12 @@ def write_outputs(theta, error, k, sized, nodes, table_path, spice_path):
         handle.write(f"# sparse ladder L2 error {100 * error:.2f} %, peak at {hs.W_PEAK} rad/s, "
                      f"k = {k:.2f} 1/s for {FC_DESIGN_HZ} Hz\n")
         handle.write("kind,name,coefficient,reads,writes,sign,g_na_per_v,g_target_na_per_v,"
-                     "wa_um,wc_um,delta,gate_per_side_pf,cn_pf,mim_pf,mim_side_um,gate_share,"
+                     "strings,segments_a,segments_c,segment_um,delta,gate_per_side_pf,cn_pf,mim_pf,mim_side_um,gate_share,"
                      "other_per_side_pf,mim_share\n")
         for c in sized:
             handle.write(f"cell,{c['name']},{c['coefficient']:.4f},{c['reads']},{c['writes']},"
                          f"{c['sign']:+d},{c['g'] * 1e9:.4f},{c['g_target'] * 1e9:.4f},"
-                         f"{c['wa']:.3f},{c['wc']:.3f},{c['delta']:.4f},"
+                         f"{c['strings']},{c['segments_a']},{c['segments_c']},{c['length']:.2f},{c['delta']:.4f},"
                          f"{c['gate_per_side'] * 1e12:.4f},,,,,,\n")
         for n in nodes:
             handle.write(f"node,{n['node']},,,,,,,,,,{n['gate_per_side'] * 1e12:.4f},"
@@ -370,15 +395,17 @@ def write_outputs(theta, error, k, sized, nodes, table_path, spice_path):
 
     with open(spice_path, "w") as handle:
         handle.write("* generated by aal/synth.py from H(s) and tables/; do not edit\n")
-        handle.write("* Delta-gm input widths and string length (um), node capacitor sides (um)\n")
-        handle.write(f".param l_strings={L_UM:g} l_replica={REPLICA_SCALE * L_UM:g}\n")
+        handle.write(f"* Delta-gm input strings of {W_UNIT_UM:g} um: parallel strings of C, segments of A and C, "
+                     "segment length (um); node capacitor sides (um)\n")
         for c in sized:
-            handle.write(f".param wa_{c['name']}={c['wa']:.3f} wc_{c['name']}={c['wc']:.3f}\n")
+            handle.write(f".param parallel_{c['name']}={c['strings']} segments_a_{c['name']}={c['segments_a']} "
+                         f"segments_c_{c['name']}={c['segments_c']} segment_{c['name']}={c['length']:.2f}\n")
         for n in nodes:
             handle.write(f".param mim_{n['node']}={n['mim_side_um']:.2f}\n")
         for c in sized:
             if c["name"] != "replica":
-                handle.write(cell_netlist(c["name"], c["wa"], c["wc"]))
+                handle.write(cell_netlist(c["name"], c["strings"], c["segments_a"],
+                                          c["segments_c"], c["length"]))
 
 
 def main():

@@ -28,6 +28,11 @@ SATURATION_VDS = 1.0         # threshold from the square root of the saturated c
 TRIODE_VGO = [0.15, 0.2, 0.25]
 TEMPS = [0, 27, 70]
 
+# the filter's unit string at other segment lengths, at the VSG of the 20 um
+# unit's threshold plus 0.2 V, since every string of a cell sees the same gate
+UNIT_W = 0.42
+SEGMENT_LENGTHS = [10.0, 12.0, 14.0, 16.0, 18.0, 20.0]
+
 # saturation devices for gm/ID
 GMID_DEVICES = ["nfet_01v8", "pfet_01v8", "pfet_01v8_lvt"]
 GMID_LENGTHS = [1.0, 4.0, 20.0]
@@ -61,13 +66,13 @@ def read_wrdata(path, columns):
     return data[:, 0], data[:, 1::2]
 
 
-def stack(name, drain, gate, source, w, model="pfet_01v8_lvt"):
+def stack(name, drain, gate, source, w, model="pfet_01v8_lvt", length=SEGMENT_L):
     """A series stack of equal segments, drain first."""
     lines = []
     nodes = [drain] + [f"{name}_{i}" for i in range(1, SEGMENTS)] + [source]
     for i in range(SEGMENTS):
         lines.append(f"x{name}_{i} {nodes[i]} {gate} {nodes[i + 1]} vdd "
-                     f"sky130_fd_pr__{model} w={w} l={SEGMENT_L} {junctions(w)}")
+                     f"sky130_fd_pr__{model} w={w} l={length:g} {junctions(w)}")
     return lines
 
 
@@ -107,6 +112,38 @@ def triode_table(corner, workdir):
                     v = vt + vgo
                     rows.append((temp, w, vds, vgo, vt, float(np.interp(v, vsg, idrain)),
                                  float(np.interp(v, vsg, gm))))
+    return rows
+
+
+def length_table(corner, workdir, vt_by_temp):
+    """gm of the unit-width stack against segment length, VDS and temperature."""
+    lines = ["unit strings", f".lib {LIB} {corner}", "vdd vdd 0 1.8", "vg g 0 1.3"]
+    for j, vds in enumerate(TRIODE_VDS):
+        lines.append(f"vd{j} d{j} 0 {1.8 - vds}")
+        for i, length in enumerate(SEGMENT_LENGTHS):
+            lines.append(f"vm{j}_{i} d{j} n{j}_{i} 0")
+            lines += stack(f"m{j}_{i}", f"n{j}_{i}", "g", "vdd", UNIT_W, length=length)
+    currents = " ".join(f"i(vm{j}_{i})" for j in range(len(TRIODE_VDS))
+                        for i in range(len(SEGMENT_LENGTHS)))
+    control = [".control", "set num_threads=1"]
+    for temp in TEMPS:
+        control += [f"option temp={temp}", "dc vg 1.8 0.6 -0.002",
+                    f"wrdata length_{temp}.txt {currents}"]
+    control += [".endc", ".end"]
+    run_ngspice("\n".join(lines + control) + "\n", workdir)
+
+    rows = []
+    for temp in TEMPS:
+        vg, current = read_wrdata(os.path.join(workdir, f"length_{temp}.txt"),
+                                  len(TRIODE_VDS) * len(SEGMENT_LENGTHS))
+        vsg = 1.8 - vg
+        v = vt_by_temp[temp] + 0.2
+        for j, vds in enumerate(TRIODE_VDS):
+            for i, length in enumerate(SEGMENT_LENGTHS):
+                idrain = np.abs(current[:, j * len(SEGMENT_LENGTHS) + i])
+                gm = np.gradient(idrain, vsg)
+                rows.append((temp, length, vds, float(np.interp(v, vsg, idrain)),
+                             float(np.interp(v, vsg, gm))))
     return rows
 
 
@@ -184,12 +221,19 @@ def main():
         triode = triode_table(args.corner, workdir)
         vt_by_width = {row[1]: row[4] for row in triode if row[0] == 27 and row[2] == 0.025}
         cgate = gate_cap_table(args.corner, workdir, vt_by_width)
+        vt_by_temp = {row[0]: row[4] for row in triode if row[1] == UNIT_W and row[2] == 0.025}
+        length = length_table(args.corner, workdir, vt_by_temp)
         gmid = gmid_table(args.corner, workdir)
 
     write_csv(os.path.join(args.out, f"triode_lvt_{args.corner}.csv"),
               f"pfet_01v8_lvt stacks of {SEGMENTS} x {SEGMENT_L:g} um, corner {args.corner}",
               ["temp_c", "w_um", "vds_v", "vgo_v", "vt_v", "id_a", "gm_s"], triode,
               ["{:g}", "{:g}", "{:g}", "{:g}", "{:.5f}", "{:.5e}", "{:.5e}"])
+    write_csv(os.path.join(args.out, f"triode_length_lvt_{args.corner}.csv"),
+              f"pfet_01v8_lvt stacks of {SEGMENTS} segments, W {UNIT_W:g} um, at VSG = VT(20 um) + 0.2 V, "
+              f"corner {args.corner}",
+              ["temp_c", "l_segment_um", "vds_v", "id_a", "gm_s"], length,
+              ["{:g}", "{:g}", "{:g}", "{:.5e}", "{:.5e}"])
     write_csv(os.path.join(args.out, f"gate_cap_lvt_{args.corner}.csv"),
               f"gate capacitance of the same stacks at VGO 0.2 V, VDS 25 mV, 27 C, corner {args.corner}",
               ["w_um", "cgate_f"], sorted(cgate.items()), ["{:g}", "{:.5e}"])

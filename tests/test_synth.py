@@ -28,7 +28,8 @@ def test_ladder_table_regenerates(tmp_path):
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_device_tables_regenerate(tmp_path, corner):
     run("aal.tables", "--out", str(tmp_path), "--corner", corner)
-    for name in (f"triode_lvt_{corner}.csv", f"gate_cap_lvt_{corner}.csv", f"gmid_{corner}.csv"):
+    for name in (f"triode_lvt_{corner}.csv", f"triode_length_lvt_{corner}.csv",
+                 f"gate_cap_lvt_{corner}.csv", f"gmid_{corner}.csv"):
         assert filecmp.cmp(tmp_path / name, os.path.join(ROOT, "tables", name), shallow=False), name
 
 
@@ -66,17 +67,15 @@ def test_cell_sizes_meet_their_coefficients():
     k, cells, nodes = sized_filter()
     assert k == pytest.approx(2 * np.pi * synth.FC_DESIGN_HZ / hs.W_PEAK)
     replica = next(c for c in cells if c["name"] == "replica")
-    assert replica["g"] == pytest.approx(1 / (synth.REPLICA_N_30 * synth.R1_SHARE * synth.R1_OHM), rel=0.02)
+    assert replica["g"] == pytest.approx(1 / (synth.REPLICA_N_30 * synth.R1_SHARE * synth.R1_OHM), rel=0.002)
     design = {n["node"]: n["cn_design"] for n in nodes}
     for cell in cells:
+        assert synth.SEGMENT_MIN_UM <= cell["length"] <= synth.SEGMENT_MAX_UM, cell["name"]
         if cell is replica:
             continue
         assert cell["g_target"] == pytest.approx(cell["coefficient"] * k * design[cell["writes"]])
-        # one drawing-grid step of a unit width is about 0.02 nA/V
-        assert abs(cell["g"] - cell["g_target"]) < 0.025e-9, cell["name"]
-        assert cell["wa"] >= synth.W_UNIT_MIN_UM and cell["wc"] >= synth.W_UNIT_MIN_UM
-        low, high = next(b for b in synth.USABLE_UM if b[0] <= cell["wc"] <= b[1])
-        assert low <= cell["wa"] <= high, cell["name"]
+        # one 0.01 um step of the segment length is under 0.06 % of G
+        assert cell["g"] == pytest.approx(cell["g_target"], rel=0.002), cell["name"]
     for node in nodes:
         assert node["mim_share"] >= 0.5, node["node"]
         assert node["cn"] == pytest.approx(node["cn_design"] * synth.SPEED_FACTOR)
@@ -86,10 +85,10 @@ def test_unit_strings_make_delta_exact():
     _, cells, _ = sized_filter()
     for cell in cells:
         if cell["name"] in synth.SMALL_DELTA:
-            assert cell["wa"] == synth.SMALL_DELTA_BIN_UM[0]
-            assert 0.05 < cell["delta"] < 1.0, cell["name"]
+            assert (cell["segments_a"], cell["segments_c"]) == synth.SMALL_DELTA_SEGMENTS
+            assert cell["delta"] == pytest.approx(1 / 7)
         else:
-            assert cell["wa"] == cell["wc"], cell["name"]
+            assert cell["segments_a"] == cell["segments_c"], cell["name"]
             assert cell["delta"] == 1.0
 
 
@@ -97,45 +96,58 @@ def test_nodes_rise_only_as_far_as_the_least_cell_needs():
     k, cells, nodes = sized_filter()
     for index, node in enumerate(nodes):
         writers = [c for c in cells if c["writes"] == node["node"]]
-        at_least_width = [c for c in writers if c["name"] not in synth.SMALL_DELTA
-                          and c["wa"] == synth.W_UNIT_MIN_UM]
-        at_least_width += [c for c in writers if c["name"] in synth.SMALL_DELTA
-                           and c["wc"] == synth.SMALL_DELTA_BIN_UM[1]]
+        longest = [c for c in writers if c["length"] == synth.SEGMENT_MAX_UM and c["strings"] <= 2
+                   and c["segments_c"] in (synth.UNIT_SEGMENTS, synth.SMALL_DELTA_SEGMENTS[1])]
         if node["cn_design"] > synth.CN_F[index] * (1 + 1e-9):
-            assert at_least_width, node["node"]
+            assert longest, node["node"]
 
 
-def test_small_delta_outside_its_bin_fails():
-    gm_widths, gm_values = synth.gm_table(os.path.join(ROOT, "tables", "triode_lvt_tt.csv"))
-    least = synth.cell_g(*synth.SMALL_DELTA_BIN_UM, gm_widths, gm_values)
+def test_unit_string_gm_scales_with_its_length():
+    model = synth.Strings(os.path.join(ROOT, "tables"))
+    unit = model.gm(8, 20.0)
+    # twice the segments is half the gm, and 16 um segments are within 0.3 % of 20 um ones
+    assert model.gm(16, 20.0) == pytest.approx(unit / 2)
+    assert model.gm(10, 16.0) == pytest.approx(unit, rel=0.003)
+    assert unit == pytest.approx(3.61e-9, rel=0.01)
+
+
+def test_segments_outside_their_range_fail():
+    model = synth.Strings(os.path.join(ROOT, "tables"))
+    least = model.g(1, 8, 8, synth.SEGMENT_MAX_UM)
     with pytest.raises(ValueError):
-        synth.size_small_delta(0.5 * least, gm_widths, gm_values)
+        model.fit(0.5 * least, 1, 8, 8)
+    with pytest.raises(ValueError):
+        model.gm(8, 25.0)
 
 
-def test_replica_cell_strings_have_the_synthesised_width():
-    _, cells, _ = sized_filter()
-    replica = next(c for c in cells if c["name"] == "replica")
+def test_replica_cell_strings_are_unit_strings():
     with open(os.path.join(ROOT, "cells", "replica_cell.spice")) as handle:
-        strings = [line for line in handle if "pfet_01v8_lvt" in line]
-    assert len(strings) == 6 * 4 * synth.L_UM / 20.0
+        strings = [line.split() for line in handle if "pfet_01v8_lvt" in line]
+    assert strings
     for line in strings:
-        assert f"w={replica['wa']:g} l=20 " in line, line
+        assert line[6] == f"w={synth.W_UNIT_UM:.3f}", line
+        assert synth.SEGMENT_MIN_UM <= float(line[7][2:]) <= synth.SEGMENT_MAX_UM, line
 
 
 def test_cell_netlist_strings():
-    text = synth.cell_netlist("probe", 0.5, 0.63)
-    devices = [line.split() for line in text.splitlines() if "sky130_fd_pr__" in line]
-    assert len(devices) == 6 * 8 and "{" not in text
-    widths = {line[0][1:].split("_")[0]: line[6] for line in devices}
-    assert widths == {"a1": "w=0.500", "a2": "w=0.500", "c": "w=0.630",
-                      "b1": "w=0.500", "b2": "w=0.500", "d": "w=0.630"}
+    text = synth.cell_netlist("probe", 2, 7, 4, 18.5)
+    strings_part = text[:text.index(".ends strings_probe")]
+    devices = [line.split() for line in strings_part.splitlines() if "sky130_fd_pr__" in line]
+    assert len(devices) == 2 * (2 * 2 * 7 + 2 * 4) and "{" not in text
+    assert {line[6] for line in devices} == {"w=0.420"}
+    assert {line[7] for line in devices} == {"l=18.50"}
     # A and C end on drain p, B and D on drain n; C reads inn, D reads inp
-    ends = {line[0][1:]: (line[1], line[2]) for line in devices if line[0].endswith("_8")}
-    assert ends == {"a1_8": ("p", "inp"), "a2_8": ("p", "inp"), "c_8": ("p", "inn"),
-                    "b1_8": ("n", "inn"), "b2_8": ("n", "inn"), "d_8": ("n", "inp")}
+    ends = {line[0][1:].rsplit("_", 1)[0]: (line[1], line[2]) for line in devices
+            if line[1] in ("p", "n")}
+    assert ends == {"a1": ("p", "inp"), "a2": ("p", "inp"), "a3": ("p", "inp"), "a4": ("p", "inp"),
+                    "c1": ("p", "inn"), "c2": ("p", "inn"),
+                    "b1": ("n", "inn"), "b2": ("n", "inn"), "b3": ("n", "inn"), "b4": ("n", "inn"),
+                    "d1": ("n", "inp"), "d2": ("n", "inp")}
     # each segment's source is the drain of the one before, from vdd
-    chain = [(line[1], line[3]) for line in devices if line[0].startswith("xc_")]
-    assert chain[0][1] == "vdd" and all(chain[k][1] == chain[k - 1][0] for k in range(1, 8))
+    chain = [(line[1], line[3]) for line in devices if line[0].startswith("xc1_")]
+    assert len(chain) == 4
+    assert chain[0][1] == "vdd" and all(chain[k][1] == chain[k - 1][0] for k in range(1, 4))
     # the cell joins its strings to the drain block and ties M4's gates to gp and gn
     assert "xstrings inp inn p n vdd strings_probe\n" in text
     assert "xdrains p n outp outn gp gn gp gn vc vbp vbn vbnc vcmfb vdd vddr vss deltagm\n" in text
+    assert ".subckt string_probe drain gate vdd\n" in text
