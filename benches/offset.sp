@@ -1,6 +1,9 @@
 aalwaveletfilter output offset and centre frequencies of one mismatch sample
 .include benches/fixture.spice
 
+* KLU factorises each ac point of the whole filter in about half the time
+.options klu
+
 vdd vdd 0 {vdd}
 vrange range 0 dc {range_sel * vdd}
 vsig sig 0 dc 0 ac 1

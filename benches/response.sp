@@ -1,6 +1,9 @@
 aalwaveletfilter response on both ranges
 .include benches/fixture.spice
 
+* KLU factorises each ac point of the whole filter in about half the time
+.options klu
+
 .param cm_offset=0
 vdd vdd 0 {vdd}
 vrange range 0 dc {range_sel * vdd}
