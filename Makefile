@@ -6,7 +6,7 @@ CORNERS := tt ss ff
 BENCH ?= response
 CORNER ?= tt
 
-.PHONY: all tables synth bench plots test signoff clean layout crossings range_changes l2_mismatch results model model_thd \
+.PHONY: all tables synth bench plots test signoff clean layout crossings spread range_changes l2_mismatch results model model_thd \
 	model_pulses model_range_change
 
 all: test
@@ -65,6 +65,12 @@ crossings: layout
 	done
 	$(PYTHON) -m aal.crossings --config $(CROSSINGS) --out build/crossings/crossings.rst \
 	    $(addprefix build/crossings/,$(SUPPLY_CROSSINGS) $(OTHER_CROSSINGS))
+
+# Outside CI: R1, the MIM and a unit string at the bias point, for the centre
+# frequency's spread at each process corner and both temperature ends
+spread: layout
+	signoff sim $(CROSSINGS) spread --corner tt,ss_cold,ff_hot --at temp=0,27,70 \
+	    --out build/spread -j $(JOBS)
 
 # Outside CI: the whole filter changing range both ways while running, at tt
 range_changes:
