@@ -19,6 +19,7 @@ ac dec 40 10 100
 let gain = abs(v(outp) - v(outn))
 let slope = deriv(gain)
 meas ac fc_30_hz when slope=0 fall=1
+set fc30 = "$&fc_30_hz"
 
 * the 120 Hz range by its pin; the reset also picks the nodesets of that range
 alterparam range_sel=1
@@ -30,5 +31,7 @@ ac dec 40 40 400
 let gain = abs(v(outp) - v(outn))
 let slope = deriv(gain)
 meas ac fc_120_hz when slope=0 fall=1
+let ratio = fc_120_hz / $fc30
+echo "fc_ratio = $&ratio"
 .endc
 .end
