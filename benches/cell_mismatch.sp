@@ -32,7 +32,6 @@ let delta = 1000*(v(xcell.p) - v(xcell.n))
 echo "delta_mv = $&delta"
 let replica_na = 1e9*i(vrop)
 echo "replica_outp_na = $&replica_na"
-set replica_na = "$&replica_na"
 let current = i(vop) - i(von)
 set zero_current = "$&current"
 
@@ -55,15 +54,5 @@ let offset_mv = 1000*offset
 echo "input_offset_mv = $&offset_mv"
 let g_na = 1e9*$slope/2
 echo "g_na_per_v = $&g_na"
-
-* replica at the 120 Hz range's 100 mV; the ratio of its outputs at the two
-* VTUNE values moves exactly as the servo moves the ratio of the two ranges' gm
-let top = v(vdd) - 0.1
-alter vtop dc = $&top
-op
-let replica_100_na = 1e9*i(vrop)
-echo "replica_outp_100_na = $&replica_100_na"
-let replica_ratio = $replica_na/replica_100_na
-echo "replica_ratio = $&replica_ratio"
 .endc
 .end

@@ -185,7 +185,9 @@ xmaster20_2 master_20_2 vbn master_20_1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=
 xmaster20_3 master_20_3 vbn master_20_2 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmaster20_4 vbn vbn master_20_3 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* servo target on replica_outp, 5 master units on range 0 and 20 on range 1
+* servo target on replica_outp, five master units on range 0 and twenty on
+* range 1. Five times the first cut's 1:4 to match the replica's larger delta,
+* and the 5:15 split matches the range ratio to 0.3 % sigma against 0.6 %
 xtarget1_1 target_1_1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtarget1_2 target_1_2 vbn target_1_1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtarget1_3 target_1_3 vbn target_1_2 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -267,7 +269,7 @@ xtarget20_2 target_20_2 vbn target_20_1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=
 xtarget20_3 target_20_3 vbn target_20_2 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtarget20_4 target_switched vbn target_20_3 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* long switch, its leakage would add to the 0.5 nA target on range 0
+* long switch, its leakage would add to the 2.5 nA target on range 0
 xtarget_switch replica_outp range target_switched vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * servo output; the 20 nA limit holds VTUNE below 0.2 V at power-up, where
@@ -304,8 +306,10 @@ xstart_load2 start vbn start_load_mid vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.
 xstart_pull replica_outp start reset_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * a third of the integrator goes to vdd, so that replica_outp powers up near vdd/3,
-* close to its working point at every corner. 13 pF in all, so that VTUNE on the
-* 30 Hz range settles within about 47 ms of power-up at ss_cold. It was 40 pF while
+* close to its working point at every corner. 65 pF in all, five times the 13 pF
+* that the replica of delta 1 needed, because the replica's output and so the
+* servo's loop gain grew with the target. At delta 1, 13 pF let VTUNE on the
+* 30 Hz range settle within about 47 ms of power-up at ss_cold. It was 40 pF while
 * vcgen could slew vc faster than the drains follow, and 20 pF then rang at 1 kHz
 xcompensation_low replica_outp vss sky130_fd_pr__cap_mim_m3_1 w=148 l=148
 xcompensation_high replica_outp vdd sky130_fd_pr__cap_mim_m3_1 w=105 l=105

@@ -24,7 +24,7 @@ LABEL_MET1 = (68, 5)
 # back these values.
 SIZES = {
     # replica_cell
-    "xa": (2.155, 20), "xb": (2.155, 20), "xc": (2.155, 20), "xd": (2.155, 20),
+    "xa": (0.42, 18.75), "xb": (0.42, 18.75), "xc": (0.42, 18.75), "xd": (0.42, 18.75),
     "xm2": (50, 20),
     "xm3": (5, 20),
     "xcf": (168, 20),
@@ -68,10 +68,10 @@ SIZES = {
 }
 
 # series segments of one string
-SEGMENTS = {"xa": 32, "xm3": 10, "xmaster": 4, "xvcm": 14, "xstart_copy": 10}
+SEGMENTS = {"xa": 12, "xm3": 10, "xmaster": 4, "xvcm": 14, "xstart_copy": 10}
 
 # MIM sides and the res_high_po strips of R1 (bodies are not compared)
-MIM_SIDES = {"xcompensation_low": 66, "xcompensation_high": 47, "xvtune_hold": 32}
+MIM_SIDES = {"xcompensation_low": 148, "xcompensation_high": 105, "xvtune_hold": 32}
 R1_STRIP_LENGTH = 125.5
 
 # channel tracks (met1) and spines (met2)
@@ -466,12 +466,29 @@ def replica_bias():
     target_switched = nfet("xtarget", chain("vss", "target_switched", units), "vbn")
     dummy = nfet("xmaster", ["vss"] * (units + 1), "vss")
 
-    # 5 x 5 common centroid: the fixed target in the centre, the switched ones
-    # left, right and above it, a dummy below, the 20 master units around
-    array = [[master] * 5 for _ in range(5)]
-    array[2][2] = target_fixed
-    array[2][1] = array[2][3] = array[3][2] = target_switched
-    array[1][2] = dummy
+    # 9 x 5 array in point symmetry about the fixed target in the centre: the
+    # rest of the fixed target next to it, the switched units around those,
+    # then the 20 master units and dummies at the corners. Fixed and switched
+    # counts are both odd, so one switched unit and one dummy take a mirrored
+    # pair of places; this leaves the switched centroid 0.1 of a column off.
+    rows_count, columns = 9, 5
+    middle = (rows_count // 2, columns // 2)
+    places = sorted(((r, c) for r in range(rows_count) for c in range(columns)
+                     if (r, c) < middle),
+                    key=lambda rc: ((rc[1] - middle[1]) ** 2 * 25 + (rc[0] - middle[0]) ** 2, rc))
+    mirror = lambda rc: (2 * middle[0] - rc[0], 2 * middle[1] - rc[1])
+    order = ["fixed"] * 2 + ["switched"] * 7 + ["split"] + ["master"] * 10 + ["dummy"] * 2
+    kinds = {"fixed": target_fixed, "switched": target_switched, "master": master,
+             "dummy": dummy}
+    array = [[None] * columns for _ in range(rows_count)]
+    array[middle[0]][middle[1]] = target_fixed
+    for place, kind in zip(places, order):
+        other = mirror(place)
+        if kind == "split":
+            array[place[0]][place[1]] = target_switched
+            array[other[0]][other[1]] = dummy
+        else:
+            array[place[0]][place[1]] = array[other[0]][other[1]] = kinds[kind]
 
     # R1 in halves of ten strips, common centroid A to H and back between dummies
     ends = ["r1_top"] + [f"r1_{unit}" for unit in range(1, 8)] + ["r1_bottom"]
@@ -500,7 +517,7 @@ def replica_bias():
          ("vcm", [pfet_lvt("xshift_diode", ["shift", "vcm"], "shift")]),
          ("r1_bottom", [pfet_lvt("xshift_source", fingers("r1_bottom", "vss", 3), "shift")])],
     ]
-    rows += [[("vss", array[row])] for row in range(5)]
+    rows += [[("vss", array[row])] for row in range(rows_count)]
     rows += [[("vss", [r1_sink] * 5)]]
     rows += [
         [("vss", [
@@ -560,18 +577,18 @@ def replica_bias():
 # replica_cell
 
 def replica_cell():
-    half = SEGMENTS["xa"] // 2
+    segments = SEGMENTS["xa"]
 
-    # each input string in two halves; the second halves come in reverse order,
-    # so that every string has its centroid in the middle of the stack
-    strings = [("a1", "inp", "p"), ("b1", "inn", "n"), ("c", "inn", "p"), ("d", "inp", "n"),
-               ("a2", "inp", "p"), ("b2", "inn", "n")]
-    firsts = [pfet_lvt(f"x{name[0]}", chain("vdd", f"{name}_{half}", half), gate)
-              for name, gate, drain in strings]
-    seconds = [pfet_lvt(f"x{name[0]}", chain(f"{name}_{half}", drain, half), gate)
-               for name, gate, drain in reversed(strings)]
-    dummy = pfet_lvt("xa", ["vdd"] * (half + 1), "vdd")
-    stack = [dummy] + firsts + seconds + [dummy]
+    # one whole string to a row, 24 rows between dummies. The p side (A and C)
+    # and the n side (B and D) have the same sum of row positions, so a linear
+    # gradient across the stack moves both sides alike
+    strings = []
+    for kind in "ababababbbacdbaaabababab":
+        gate = "inp" if kind in "ad" else "inn"
+        drain = "p" if kind in "ac" else "n"
+        strings.append(pfet_lvt(f"x{kind}", chain("vdd", drain, segments), gate))
+    dummy = pfet_lvt("xa", ["vdd"] * (segments + 1), "vdd")
+    stack = [dummy] + strings + [dummy]
 
     # output sinks and cascodes of both sides in common centroid
     sink_p = halves("nfet", "xs", ["vss", "sp_1", "sp_2", "sp_3", "kp"], "vcmfb")
@@ -579,19 +596,19 @@ def replica_cell():
     cascode_p = halves("nfet", "xk", ["kp", "kp_1", "kp_2", "kp_3", "outp"], "vbnc")
     cascode_n = halves("nfet", "xk", ["kn", "kn_1", "kn_2", "kn_3", "outn"], "vbnc")
 
-    # M2, three devices on each side in p n n - p p n around a dummy. Each is
-    # drawn whole, because two halves in parallel sit about 1 mV off the cells'
-    # single device and give a 2.5 % higher gm ratio
+    # M2, six devices on each side in mirror order around a dummy. Each is drawn
+    # whole, because two halves in parallel sit about 1 mV off the cells' single
+    # device and give a 2.5 % higher gm ratio
     m2_dummy = pfet("xm2", ["vdd", "vdd"], "vdd")
     m2_row = [pfet("xm2", [side, f"h{side}"], "vc") if side != "-" else m2_dummy
-              for side in "pnn-ppn"]
+              for side in "pnnppn-nppnnp"]
 
-    # M2 sinks, three strings on each side, each in halves with the middle node
-    # contacted; the halves sit in common centroid over six rows
+    # M2 sinks, six strings on each side, each in halves with the middle node
+    # contacted; the halves sit in common centroid over eight rows
     middle = SEGMENTS["xm3"] // 2
     m3 = {}
     for side in "pn":
-        for copy in range(1, 4):
+        for copy in range(1, 7):
             name = f"{side}{copy}"
             inner = f"m3{name}_{middle}"
             m3[name] = (nfet("xm3", chain("vss", inner, middle), "vbn"),
@@ -602,9 +619,9 @@ def replica_cell():
         nfet("xcg", ["vss", "vss"], "gn"),
         nfet("xm6", ["gn", "vss"], "hn"),
     ]
-    pairs = [("p1", "n1"), ("n2", "p2"), ("p3", "n3")]
-    lower_halves = [[m3[left][0], m3[right][0]] for left, right in pairs]
-    upper_halves = [[m3[right][1], m3[left][1]] for left, right in reversed(pairs)]
+    triples = [("p1", "n1", "p2"), ("n2", "p3", "n3"), ("n4", "p4", "n5"), ("p5", "n6", "p6")]
+    lower_halves = [[m3[name][0] for name in triple] for triple in triples]
+    upper_halves = [[m3[name][1] for name in reversed(triple)] for triple in reversed(triples)]
     upper_halves[-1] += second_stages
     m3_rows = [[("vss", items)] for items in lower_halves + upper_halves]
 
