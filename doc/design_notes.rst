@@ -445,6 +445,91 @@ VTUNE servo ringing
    run). Giving the replica the cells' loop speed instead of four times its
    compensation did not fix it alone.
 
+Third cut
+---------
+
+Ratio of the centre frequencies under mismatch
+   Over the 30 mismatch samples of bench ``offset`` (tt, extracted core,
+   second cut) fc_30 spread by 3.8 % sigma and fc_120 by 1.8 %, so their
+   ratio had 3.0 % sigma about a mean of 3.945 and 8 samples fell outside
+   3.84 to 4.16. The servo removes the divider's tap and vcgen's offset, so
+   the ratio rests on the replica, the 1:4 target and the cells' own drains.
+   We split the replica's part with a linear budget on a copy of it in the
+   one-cell fixture: a 0 V source in the gates of every device group, each
+   group's effect on the output current at V\ :sub:`DS` = 25 and 100 mV
+   times the kit's threshold sigma of its devices (schematic, tt).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Devices
+        - Delta 1, three copies
+        - Delta 10, six copies
+      * - M2
+        - 2.63 %
+        - 0.78 %
+      * - M2 sinks
+        - 2.10 %
+        - 0.61 %
+      * - output sinks and cascodes
+        - 0.33 %
+        - 0.13 %
+      * - second stage, M4
+        - 0.21 %
+        - 0.09 %
+      * - input strings
+        - 0.01 %
+        - 0.01 %
+      * - sigma of the ratio of the outputs at 100 and 25 mV
+        - 3.39 %
+        - 1.00 %
+
+   The cause is the drain-to-drain error of the replica. Each side's drain
+   sits at vc plus the V\ :sub:`SG` of its M2 copies, which moves with their
+   thresholds and, in weak inversion, with their sinks' current. That error
+   is fixed in volts, and the output moves by (2+Δ) V\ :sub:`GO` δ /
+   (Δ V\ :sub:`DS` V\ :sub:`R`), about 6.5 δ/V\ :sub:`DS` at Δ = 1, so it
+   weighs four times more on the 30 Hz range. The input strings move both
+   ranges alike and drop out of the ratio. The 1:4 target units add about
+   0.6 % (one unit of 0.7 % sigma against three), and the cells' own M2
+   about 0.2 %, because each cell is one of about ten that set fc.
+
+   A larger V\ :sub:`DS` was not open, because the 120 Hz range already
+   reaches 172 mV at ff_hot. More copies of M2 alone were not open either,
+   because each copy takes 0.6 nA from its drain and M4 must keep some at
+   ff, 0 C with high passives. So the replica now has Δ = 10, which brings
+   the side currents from 6.5 to 2.6 times the output, and five target units
+   on the 30 Hz range and twenty on the 120 Hz range. The five times larger
+   output pays for six copies a side, and the target ratio falls to 0.3 %
+   sigma. The servo's loop gain grows with the output, so its integrator
+   grows from 13 to 65 pF. The supply rises by about 6 nA on the 30 Hz range
+   and 26 nA on the 120 Hz range by estimate (not yet run).
+
+   With this replica the ratio has 1.46 % sigma about a mean of 4.006, and
+   no sample leaves 3.84 to 4.16, against the 1.3 % of row
+   ``fc_ratio_mismatch`` (bench ``offset``, tt, 30 samples, extracted core,
+   commit 7a52f43 merged with the unit-string cells). fc_30 has 2.41 % sigma
+   and fc_120 1.59 %. That run dropped the nodesets of the cells' second-stage
+   nets, which name the drain block's ports (``xdrains.gn``) and stop ngspice.
+   The replica's own budget predicts about 1.0 % and the target 0.3 %, so
+   the cells' drains, or a draw at the high end of the 30 samples' scatter
+   of about 13 %, carry the rest. The next lever is the target: eight units
+   on the 30 Hz range would pay for ten M2 copies a side and about 0.8 %
+   from the replica, for about 17 nA more supply on the 120 Hz range.
+
+Replica strings at the unit width
+   Strings of different widths drift apart by up to 9 % between ss and ff at
+   0 C, so the replica's strings are now the filter's unit, w = 0.42 um, in
+   twelve segments of l = 18.75 um. Each of A and B has eleven strings and
+   each of C and D one, and the length sets 2.49 nA at V\ :sub:`DS` = 25 mV
+   and V\ :sub:`R` = 100 mV at tt, which is 1/(N s R1) for five target
+   units. The 24 strings are drawn one to a row between dummies, in an order
+   whose row positions add up to the same sum on the p and n sides. The
+   drawn replica cell grows from 0.136 to 0.169 mm\ :sup:`2` and the
+   replica bias from 0.158 to 0.221 mm\ :sup:`2`, mostly in the M2 copies and
+   the integrator. The core's gm ratio reads 4.038, 4.057 and 4.007 at tt,
+   ss_cold and ff_hot (bench ``core``, extracted, commit 7a52f43).
+
 Integration
 -----------
 
