@@ -517,6 +517,11 @@ Ratio of the centre frequencies under mismatch
    on the 30 Hz range would pay for ten M2 copies a side and about 0.8 %
    from the replica, for about 17 nA more supply on the 120 Hz range.
 
+   Row ``replica_offset`` reads 1.47 % sigma over mean against 4.81 % with
+   the replica of delta 1, and ``cell_delta`` and ``cell_input_offset`` read
+   0.178 mV and 5.31 mV (bench ``cell_mismatch``, tt, 30 samples, extracted
+   replica, same state).
+
 Replica strings at the unit width
    Strings of different widths drift apart by up to 9 % between ss and ff at
    0 C, so the replica's strings are now the filter's unit, w = 0.42 um, in
