@@ -65,14 +65,21 @@ SMALL_DELTA = {"b4"}
 SMALL_DELTA_SEGMENTS = (14, 8)
 SMALL_DELTA_STRINGS = 2
 
-# replica: its servo sets gm_rep = 1 / (N s R1) with N = 40 on the 30 Hz range.
-# R1 is eight res_high_po_0p35 units of l = 2510 um, 20.1 Mohm at tt, and
-# carries the share s of the reference current, which puts 100 mV across it.
-# Its strings are unit strings, five in parallel for matching.
+# replica: its servo sets gm_rep = 1 / (N s R1) per target unit, N = 40 on the
+# 30 Hz range. R1 is eight res_high_po_0p35 units of l = 2510 um, 20.1 Mohm at
+# tt, and carries the share s of the reference current, which puts 100 mV
+# across it. The replica has delta 10 (A and B eleven unit strings, C and D
+# one) against five target units, so that its drain-to-drain error weighs
+# less on the ratio of the ranges. Its segment length was set in bench
+# cell_mismatch for 25 mV of VTUNE at tt, and the synthesis only reports it.
 REPLICA_N_30 = 40
 R1_OHM = 20.1e6
 R1_SHARE = 0.5
-REPLICA_STRINGS = 5
+REPLICA_UNITS = 5
+REPLICA_STRINGS_A = 11
+REPLICA_STRINGS_C = 1
+REPLICA_SEGMENTS = 12
+REPLICA_SEGMENT_UM = 18.75
 
 NAMES = ["alpha1", "alpha2", "alpha3", "alpha4", "alpha5", "d", "b2", "b4"]
 
@@ -311,14 +318,14 @@ def size_filter(theta, tables, fc=FC_DESIGN_HZ, cn=CN_F):
                           length=length, delta=2 * segments_c / segments_a - 1,
                           gate_per_side=gate))
 
-    g_replica = 1 / (REPLICA_N_30 * R1_SHARE * R1_OHM)
-    unit = model.g(1, UNIT_SEGMENTS, UNIT_SEGMENTS, SEGMENT_MAX_UM)
-    segments = int(math.ceil(UNIT_SEGMENTS * REPLICA_STRINGS * unit / g_replica - 1e-9))
-    length = model.fit(g_replica, REPLICA_STRINGS, segments, segments)
+    g_replica = REPLICA_UNITS / (REPLICA_N_30 * R1_SHARE * R1_OHM)
+    g_string = model.gm(REPLICA_SEGMENTS, REPLICA_SEGMENT_UM)
     sized.append(dict(name="replica", coefficient=0.0, reads="ibias", writes="servo", sign=+1,
-                      g_target=g_replica, g=model.g(REPLICA_STRINGS, segments, segments, length),
-                      strings=REPLICA_STRINGS, segments_a=segments, segments_c=segments,
-                      length=length, delta=1.0, gate_per_side=0.0))
+                      g_target=g_replica,
+                      g=(REPLICA_STRINGS_A - REPLICA_STRINGS_C) * g_string / 2,
+                      strings=REPLICA_STRINGS_C, segments_a=REPLICA_SEGMENTS,
+                      segments_c=REPLICA_SEGMENTS, length=REPLICA_SEGMENT_UM,
+                      delta=REPLICA_STRINGS_A / REPLICA_STRINGS_C - 1, gate_per_side=0.0))
 
     nodes = []
     for n in range(1, 7):

@@ -448,6 +448,9 @@ VTUNE servo ringing
 Third cut
 ---------
 
+The third cut holds the centre frequencies over the whole temperature and
+supply range at every process corner, and their ratio under mismatch.
+
 Ratio of the centre frequencies under mismatch
    Over the 30 mismatch samples of bench ``offset`` (tt, extracted core,
    second cut) fc_30 spread by 3.8 % sigma and fc_120 by 1.8 %, so their
@@ -534,6 +537,52 @@ Replica strings at the unit width
    replica bias from 0.158 to 0.221 mm\ :sup:`2`, mostly in the M2 copies and
    the integrator. The core's gm ratio reads 4.038, 4.057 and 4.007 at tt,
    ss_cold and ff_hot (bench ``core``, extracted, commit 7a52f43).
+
+Strings of different widths drift apart
+   The second cut sized each cell by the width of its strings (0.42 to
+   0.935 um, 0.56 and 0.99 um in b4, 2.155 um in the replica), all 160 um
+   long. At ff, 0 C, 1.98 V with low passives the filter then peaked at
+   40.37 to 40.95 Hz over vcm ± 50 mV, above the 30 Hz range's window, and
+   at ss, 70 C at 21.87 to 22.37 Hz (bench ``response``, schematic with the
+   extracted core, commit c676083). R1 and the MIM account for most of
+   that spread. The rest is the kit's width dependence, which
+   differs between the process corners even inside one model bin: against
+   a 0.42 um string of the same W/L, a 0.935 um string has 6.7 % more gm at
+   ss, 0 C and 4.5 % less at ff, 0 C, and the replica's 2.155 um string
+   9.1 % more and 7 % less. Every cell's G then moved against the replica's
+   and against the other cells', and the peak frequency follows single
+   coefficients steeply (about 1.1 to 1.4 % of peak for 1 % of alpha4f,
+   alpha3f or alpha5b). b4, whose G is the small difference of two
+   widths, moved from -41 % (ss, 70 C) to +32 % (ff, 0 C). Every string of
+   the cells and the replica is now the same unit, 0.42 um wide in segments
+   of 16 to 20 um, and a cell's G is set by its segments and its parallel
+   strings. gm times length of that unit holds within 0.3 % from 16 to
+   20 um segments at every corner and temperature (``tables/
+   triode_length_lvt_*.csv``), and b4's delta is exactly 1/7 by its segment
+   counts. The largest and smallest cells now keep their G ratio within
+   0.08 % at tt, ss_cold and ff_hot from 0 to 70 C (bench ``cell_gm``).
+   Moving the cells alone, with the replica still at 2.155 um, made the
+   spread worse (21.06 to 40.18 Hz, bench ``response`` at 0, 27 and 70 C,
+   schematic with the extracted core), because then every cell drifted
+   against the replica. With the replica on the unit string as well the
+   corners at 0 and 70 C and vcm ± 50 mV spread the 30 Hz range over 23.32
+   to 38.26 Hz and the 120 Hz range over 93.35 to 153.8 Hz (same bench,
+   schematic of the whole filter), a factor of 1.64 against 2.03 before.
+   Every node capacitor then grew by 6.5 % to put the spread's geometric
+   middle on the windows' middles.
+
+A second operating point at ff, 0 C
+   With guesses fitted only at the three sign-off corners, the operating
+   point at ff, 0 C, 1.98 V on the 120 Hz range reached a state with
+   r1_top 0.57 V above its working value, and ngspice's transient fallback
+   then read 436 Hz for the peak. The same circuit converges to the working
+   state with no guesses at all (about 2.3 minutes with KLU). The guess
+   generator now solves every process corner of the lock at both ends of
+   the supply and temperature ranges with no guesses, checks each solution
+   (the voltage across R1 and the ratio of the two ranges' VTUNE), and
+   writes for each process a polynomial in vdd and temperature. A deck
+   picks its process from the kit's threshold shift and its temperature
+   from ngspice's own variable.
 
 Integration
 -----------
@@ -902,54 +951,3 @@ Bench times
    bench without its guesses (13.5 to 8.8 minutes) and the thd transient
    over four periods in place of six (15.6 to 9.7 minutes) account for the
    difference, while the fault whose patch had failed there added its runs.
-Third cut
----------
-
-The third cut holds the centre frequencies over the whole temperature and
-supply range at every process corner, and their ratio under mismatch.
-
-Strings of different widths drift apart
-   The second cut sized each cell by the width of its strings (0.42 to
-   0.935 um, 0.56 and 0.99 um in b4, 2.155 um in the replica), all 160 um
-   long. At ff, 0 C, 1.98 V with low passives the filter then peaked at
-   40.37 to 40.95 Hz over vcm ± 50 mV, above the 30 Hz range's window, and
-   at ss, 70 C at 21.87 to 22.37 Hz (bench ``response``, schematic with the
-   extracted core, commit c676083). R1 and the MIM account for most of
-   that spread. The rest is the kit's width dependence, which
-   differs between the process corners even inside one model bin: against
-   a 0.42 um string of the same W/L, a 0.935 um string has 6.7 % more gm at
-   ss, 0 C and 4.5 % less at ff, 0 C, and the replica's 2.155 um string
-   9.1 % more and 7 % less. Every cell's G then moved against the replica's
-   and against the other cells', and the peak frequency follows single
-   coefficients steeply (about 1.1 to 1.4 % of peak for 1 % of alpha4f,
-   alpha3f or alpha5b). b4, whose G is the small difference of two
-   widths, moved from -41 % (ss, 70 C) to +32 % (ff, 0 C). Every string of
-   the cells and the replica is now the same unit, 0.42 um wide in segments
-   of 16 to 20 um, and a cell's G is set by its segments and its parallel
-   strings. gm times length of that unit holds within 0.3 % from 16 to
-   20 um segments at every corner and temperature (``tables/
-   triode_length_lvt_*.csv``), and b4's delta is exactly 1/7 by its segment
-   counts. The largest and smallest cells now keep their G ratio within
-   0.08 % at tt, ss_cold and ff_hot from 0 to 70 C (bench ``cell_gm``).
-   Moving the cells alone, with the replica still at 2.155 um, made the
-   spread worse (21.06 to 40.18 Hz, bench ``response`` at 0, 27 and 70 C,
-   schematic with the extracted core), because then every cell drifted
-   against the replica. With the replica on the unit string as well the
-   corners at 0 and 70 C and vcm ± 50 mV spread the 30 Hz range over 23.32
-   to 38.26 Hz and the 120 Hz range over 93.35 to 153.8 Hz (same bench,
-   schematic of the whole filter), a factor of 1.64 against 2.03 before.
-   Every node capacitor then grew by 6.5 % to put the spread's geometric
-   middle on the windows' middles.
-
-A second operating point at ff, 0 C
-   With guesses fitted only at the three sign-off corners, the operating
-   point at ff, 0 C, 1.98 V on the 120 Hz range reached a state with
-   r1_top 0.57 V above its working value, and ngspice's transient fallback
-   then read 436 Hz for the peak. The same circuit converges to the working
-   state with no guesses at all (about 2.3 minutes with KLU). The guess
-   generator now solves every process corner of the lock at both ends of
-   the supply and temperature ranges with no guesses, checks each solution
-   (the voltage across R1 and the ratio of the two ranges' VTUNE), and
-   writes for each process a polynomial in vdd and temperature. A deck
-   picks its process from the kit's threshold shift and its temperature
-   from ngspice's own variable.

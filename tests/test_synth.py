@@ -67,7 +67,9 @@ def test_cell_sizes_meet_their_coefficients():
     k, cells, nodes = sized_filter()
     assert k == pytest.approx(2 * np.pi * synth.FC_DESIGN_HZ / hs.W_PEAK)
     replica = next(c for c in cells if c["name"] == "replica")
-    assert replica["g"] == pytest.approx(1 / (synth.REPLICA_N_30 * synth.R1_SHARE * synth.R1_OHM), rel=0.002)
+    # the replica's length was set by simulation; the table's model agrees within 4 %
+    target = synth.REPLICA_UNITS / (synth.REPLICA_N_30 * synth.R1_SHARE * synth.R1_OHM)
+    assert replica["g"] == pytest.approx(target, rel=0.04)
     design = {n["node"]: n["cn_design"] for n in nodes}
     for cell in cells:
         assert synth.SEGMENT_MIN_UM <= cell["length"] <= synth.SEGMENT_MAX_UM, cell["name"]
@@ -84,7 +86,9 @@ def test_cell_sizes_meet_their_coefficients():
 def test_unit_strings_make_delta_exact():
     _, cells, _ = sized_filter()
     for cell in cells:
-        if cell["name"] in synth.SMALL_DELTA:
+        if cell["name"] == "replica":
+            assert cell["delta"] == synth.REPLICA_STRINGS_A / synth.REPLICA_STRINGS_C - 1
+        elif cell["name"] in synth.SMALL_DELTA:
             assert (cell["segments_a"], cell["segments_c"]) == synth.SMALL_DELTA_SEGMENTS
             assert cell["delta"] == pytest.approx(1 / 7)
         else:
@@ -120,13 +124,18 @@ def test_segments_outside_their_range_fail():
         model.gm(8, 25.0)
 
 
-def test_replica_cell_strings_are_unit_strings():
+def test_replica_cell_strings_are_the_synthesis_replica():
     with open(os.path.join(ROOT, "cells", "replica_cell.spice")) as handle:
         strings = [line.split() for line in handle if "pfet_01v8_lvt" in line]
-    assert strings
+    per_side = synth.REPLICA_STRINGS_A + synth.REPLICA_STRINGS_C
+    assert len(strings) == 2 * per_side * synth.REPLICA_SEGMENTS
     for line in strings:
         assert line[6] == f"w={synth.W_UNIT_UM:.3f}", line
-        assert synth.SEGMENT_MIN_UM <= float(line[7][2:]) <= synth.SEGMENT_MAX_UM, line
+        assert line[7] == f"l={synth.REPLICA_SEGMENT_UM:g}", line
+    # A on inp and C on inn into p, B on inn and D on inp into n
+    ends = sorted((line[1], line[2]) for line in strings if line[1] in ("p", "n"))
+    assert ends == sorted([("p", "inp")] * synth.REPLICA_STRINGS_A + [("p", "inn")] * synth.REPLICA_STRINGS_C
+                          + [("n", "inn")] * synth.REPLICA_STRINGS_A + [("n", "inp")] * synth.REPLICA_STRINGS_C)
 
 
 def test_cell_netlist_strings():
