@@ -331,12 +331,20 @@ def string_netlist(name, gate, drain, w):
 
 
 def cell_netlist(name, wa, wc):
-    """A Delta-gm cell: A and B two strings of wa, C and D one of wc, on the shared drains."""
+    """A Delta-gm cell: A and B two strings of wa, C and D one of wc, on the shared drains.
+
+    The strings are a subcircuit of their own and the cell ties M4's gates to
+    the second-stage outputs, so that a bench can build the cell from the same
+    two parts with its loop probe between them.
+    """
     strings = [("a1", "inp", "p", wa), ("a2", "inp", "p", wa), ("c", "inn", "p", wc),
                ("b1", "inn", "n", wa), ("b2", "inn", "n", wa), ("d", "inp", "n", wc)]
-    lines = [f"\n.subckt deltagm_{name} inp inn outp outn vc vbp vbn vbnc vcmfb vdd vddr vss\n"]
+    lines = [f"\n.subckt strings_{name} inp inn p n vdd\n"]
     lines += [string_netlist(*string) for string in strings]
-    lines.append("xdrains p n outp outn vc vbp vbn vbnc vcmfb vdd vddr vss deltagm\n")
+    lines.append(f".ends strings_{name}\n")
+    lines.append(f"\n.subckt deltagm_{name} inp inn outp outn vc vbp vbn vbnc vcmfb vdd vddr vss\n")
+    lines.append(f"xstrings inp inn p n vdd strings_{name}\n")
+    lines.append("xdrains p n outp outn gp gn gp gn vc vbp vbn vbnc vcmfb vdd vddr vss deltagm\n")
     lines.append(f".ends deltagm_{name}\n")
     return "".join(lines)
 

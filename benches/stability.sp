@@ -2,14 +2,18 @@ aalwaveletfilter stability: cmfb loops, VTUNE servo and drain regulation
 .include cells/aalwaveletfilter.spice
 .include benches/nodeset_core.spice
 
+* KLU takes about a quarter off the run, most of which is the operating point
+* that each ac analysis solves again. The deck has no .noise, which KLU breaks.
+.options klu
+
 * the core with each cmfb output apart from its sink line, so that a probe
 * can sit in the break
 .param ibias_step=0 vin_step=0 range_sel=0
 vdd vdd 0 {vdd}
-iref vdd ibias dc 10n pwl(0 10n 5m 10n 5.01m {10n + ibias_step})
+iref vdd ibias dc 10n pwl(0 10n 1m 10n 1.01m {10n + ibias_step})
 rref vdd ibias 10g
 vrange range 0 dc {range_sel * vdd}
-vsig sig 0 dc 0 pwl(0 0 2m 0 2.1m {vin_step})
+vsig sig 0 dc 0 pwl(0 0 0.5m 0 0.6m {vin_step})
 bsrcp srcp 0 v = v(vcm) + v(sig) / 2
 bsrcn srcn 0 v = v(vcm) - v(sig) / 2
 rsrcp srcp inp 100k
@@ -38,7 +42,7 @@ iprobe6 0 sink6 dc 0 ac 0
 save v(cmfb1) v(cmfb2) v(cmfb3) v(cmfb4) v(cmfb5) v(cmfb6)
 + v(sink1) v(sink2) v(sink3) v(sink4) v(sink5) v(sink6)
 + i(vprobe1) i(vprobe2) i(vprobe3) i(vprobe4) i(vprobe5) i(vprobe6)
-+ v(vdd) v(xcore.vtune_sel) v(xcore.xb2.p) v(xcore.xb2.n) v(xcore.xb4.p) v(xcore.xb4.n)
++ v(vdd) v(xcore.vtune_sel) v(xcore.xb2.p) v(xcore.xb2.n) v(xcore.xb4.p) v(xcore.xb4.n) v(xcore.vc)
 
 * cmfb loops, phase margin at the last unity crossing of the loop gain
 set cmfb_worst = 360
@@ -70,19 +74,19 @@ foreach r 0 1
 end
 echo "cmfb_pm_deg = $cmfb_worst"
 
-* VTUNE servo: a 10 % step of ibias at 5 ms on each range. VTUNE is meant not to
+* VTUNE servo: a 10 % step of ibias at 1 ms on each range. VTUNE is meant not to
 * follow ibias, so its excursion past the final value is read in % of that value
 set servo_worst = 0
 alterparam ibias_step=1n
 foreach r 0 1
   alterparam range_sel=$r
   reset
-  tran 20u 30m 0 20u
+  tran 20u 26m 0 20u
   let vt = v(vdd) - v(xcore.vtune_sel)
-  meas tran vt_before avg vt from=4m to=5m
-  meas tran vt_final avg vt from=28m to=30m
-  meas tran vt_high max vt from=5m to=30m
-  meas tran vt_low min vt from=5m to=30m
+  meas tran vt_before avg vt from=0 to=1m
+  meas tran vt_final avg vt from=24m to=26m
+  meas tran vt_high max vt from=1m to=26m
+  meas tran vt_low min vt from=1m to=26m
   if vt_before lt vt_final
     let excursion = 100 * (vt_high - vt_final) / vt_final
   else
@@ -97,21 +101,30 @@ alterparam ibias_step=0
 
 echo "servo_overshoot_pct = $servo_worst"
 
-* drain regulation: a 20 mV input step with 100 us edges, so that gate-drain
-* feedthrough does not swamp the loop's own response. The drains of the input
-* cells see the step; the overshoot is the largest swing past the final value
-* after the main excursion, in % of that excursion
+* drain regulation: a 20 mV input step with 100 us edges at 0.5 ms, so that
+* gate-drain feedthrough does not swamp the loop's own response. The operating
+* point is already a settled state of the servo and vc, and the deck prints how
+* far VTUNE and vc move before the step. The figure counts the largest swing of
+* drain minus vc past its final value after the main excursion, in % of that
+* excursion, so that vc's own recovery, which is the servo's, does not count.
 set regulation_worst = 0
 alterparam vin_step=0.02
 foreach r 0 1
   alterparam range_sel=$r
   reset
-  tran 5u 6m 0 5u
+  tran 5u 4.5m 0 5u
+  let before = time lt 0.5m
+  let vt = v(vdd) - v(xcore.vtune_sel)
+  let vt_drift = 1e6 * vecmax(abs(vt - vt[0]) * before)
+  let vc_drift = 1e6 * vecmax(abs(v(xcore.vc) - v(xcore.vc)[0]) * before)
+  echo "regulation_vtune_drift_range{$r}_uv = $&vt_drift"
+  echo "regulation_vc_drift_range{$r}_uv = $&vc_drift"
   foreach cell b2 b4
     foreach side p n
-      meas tran drain_final avg v(xcore.x{$cell}.{$side}) from=5.8m to=6m
-      let deviation = v(xcore.x{$cell}.{$side}) - drain_final
-      let size = abs(deviation) * (time ge 2m)
+      let drain = v(xcore.x{$cell}.{$side}) - v(xcore.vc)
+      meas tran drain_final avg drain from=4.3m to=4.5m
+      let deviation = drain - drain_final
+      let size = abs(deviation) * (time ge 0.5m)
       let peak = vecmax(size)
       let at_peak = size ge 0.999 * peak
       let peak_time = vecmax(time * at_peak)

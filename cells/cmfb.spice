@@ -45,8 +45,15 @@ xcfn xn vcmfb sky130_fd_pr__cap_mim_m3_1 w=35.36 l=35.36
 * 3 kHz. Below it the load keeps the crossover under the pole of the sinks'
 * 80 um cascodes, and above it the sink gates get the larger share of the
 * node's common mode, which the loops need against the neighbours' coupling.
+* The resistor is six res_high_po units of 2.67 Mohm. ngspice drops the
+* temperature coefficient of res_xhigh_po, which would hide the step's drift.
 xload vss vload vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xrload vcmfb vload vss sky130_fd_pr__res_xhigh_po_0p35 l=2170
+xrload_1 vcmfb rload_1 vss sky130_fd_pr__res_high_po_0p35 l=2680
+xrload_2 rload_1 rload_2 vss sky130_fd_pr__res_high_po_0p35 l=2680
+xrload_3 rload_2 rload_3 vss sky130_fd_pr__res_high_po_0p35 l=2680
+xrload_4 rload_3 rload_4 vss sky130_fd_pr__res_high_po_0p35 l=2680
+xrload_5 rload_4 rload_5 vss sky130_fd_pr__res_high_po_0p35 l=2680
+xrload_6 rload_5 vload vss sky130_fd_pr__res_high_po_0p35 l=2680
 
 * wire-load estimates
 cwv vcmfb vss 20f

@@ -1,10 +1,13 @@
 * Delta-gm cell below its input strings: drain regulation and output sinks
 
 * Each cell's strings are written by aal/synth.py into ladder_sizes.spice as
-* deltagm_NAME, with literal sizes. ngspice's set-up time grows as the square of
-* the number of kit lines that carry a {} expression, so the strings take none.
-* A string pair p (A and C) and n (B and D) lands on the ports of the same name.
-.subckt deltagm p n outp outn vc vbp vbn vbnc vcmfb vdd vddr vss
+* strings_NAME, with literal sizes, and deltagm_NAME joins them to this block.
+* ngspice's set-up time grows as the square of the number of kit lines that
+* carry a {} expression, so the strings take none. A string pair p (A and C)
+* and n (B and D) lands on the ports of the same name.
+* M4's gates (g4p, g4n) are ports apart from the second-stage outputs (gp, gn).
+* deltagm_NAME ties each pair, and bench cell_pm opens the drain loop there.
+.subckt deltagm p n outp outn gp gn g4p g4n vc vbp vbn vbnc vcmfb vdd vddr vss
 
 * drain regulation, p side
 * M2 and its sink hold the drain at vc + VSG(M2), so they alone set the drain
@@ -27,7 +30,7 @@ xm6p gp hp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.
 xm5p_1 m5p vbp vddr vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ second-stage load, the vbp unit at 0.4 nA
 xm5p_2 gp vbp m5p vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcgp vss gp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 70 fF, keeps crossover below the drain pole
-xm4p outn gp p vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ regulating device, drain is the output
+xm4p outn g4p p vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ regulating device, drain is the output
 
 * drain regulation, n side
 xm2n hn vc n vdd sky130_fd_pr__pfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ common gate, 1000 um2 for 0.19 mV of threshold sigma
@@ -46,7 +49,7 @@ xm6n gn hn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.
 xm5n_1 m5n vbp vddr vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ second-stage load, the vbp unit at 0.4 nA
 xm5n_2 gn vbp m5n vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcgn vss gn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 70 fF, keeps crossover below the drain pole
-xm4n outp gn n vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ regulating device, drain is the output
+xm4n outp g4n n vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ regulating device, drain is the output
 
 * output sinks
 xkp_1 outp vbnc kp_1 vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, 80 um long for 400 Gohm at 70 C

@@ -136,3 +136,6 @@ def test_cell_netlist_strings():
     # each segment's source is the drain of the one before, from vdd
     chain = [(line[1], line[3]) for line in devices if line[0].startswith("xc_")]
     assert chain[0][1] == "vdd" and all(chain[k][1] == chain[k - 1][0] for k in range(1, 8))
+    # the cell joins its strings to the drain block and ties M4's gates to gp and gn
+    assert "xstrings inp inn p n vdd strings_probe\n" in text
+    assert "xdrains p n outp outn gp gn gp gn vc vbp vbn vbnc vcmfb vdd vddr vss deltagm\n" in text
