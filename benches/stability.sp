@@ -75,13 +75,15 @@ end
 echo "cmfb_pm_deg = $cmfb_worst"
 
 * VTUNE servo: a 10 % step of ibias at 1 ms on each range. VTUNE is meant not to
-* follow ibias, so its excursion past the final value is read in % of that value
+* follow ibias, so its excursion past the final value is read in % of that value.
+* VTUNE moves over milliseconds, and 50 us steps read the same figure to three
+* digits as 20 us steps at tt and ss_cold in less than half the time.
 set servo_worst = 0
 alterparam ibias_step=1n
 foreach r 0 1
   alterparam range_sel=$r
   reset
-  tran 20u 26m 0 20u
+  tran 50u 26m 0 50u
   let vt = v(vdd) - v(xcore.vtune_sel)
   meas tran vt_before avg vt from=0 to=1m
   meas tran vt_final avg vt from=24m to=26m
@@ -101,18 +103,23 @@ alterparam ibias_step=0
 
 echo "servo_overshoot_pct = $servo_worst"
 
-* drain regulation: a 20 mV input step with 100 us edges at 0.5 ms, so that
-* gate-drain feedthrough does not swamp the loop's own response. The operating
-* point is already a settled state of the servo and vc, and the deck prints how
-* far VTUNE and vc move before the step. The figure counts the largest swing of
-* drain minus vc past its final value after the main excursion, in % of that
-* excursion, so that vc's own recovery, which is the servo's, does not count.
+* drain regulation: a 20 mV input step with 100 us edges at 0.5 ms on each
+* range. The transient starts from the operating point, which is a settled
+* state of the servo and vc, and the deck prints how far VTUNE and vc move
+* before the step. The figure is read on each drain of cells b2 and b4
+* against vc, so that a move of vc, which every drain follows through its M2,
+* does not count. It is the largest swing of drain minus vc past its final
+* value after the main excursion, in % of that excursion. After any input
+* step this return lobe is there by construction, because the loop has two
+* integrating nodes, so the figure is not a measure of damping (bench cell_pm
+* gives the phase margin). The drains are back within 0.5 uV of their final
+* value 1 ms after the step, so the run ends at 2.5 ms.
 set regulation_worst = 0
 alterparam vin_step=0.02
 foreach r 0 1
   alterparam range_sel=$r
   reset
-  tran 5u 4.5m 0 5u
+  tran 5u 2.5m 0 5u
   let before = time lt 0.5m
   let vt = v(vdd) - v(xcore.vtune_sel)
   let vt_drift = 1e6 * vecmax(abs(vt - vt[0]) * before)
@@ -122,7 +129,7 @@ foreach r 0 1
   foreach cell b2 b4
     foreach side p n
       let drain = v(xcore.x{$cell}.{$side}) - v(xcore.vc)
-      meas tran drain_final avg drain from=4.3m to=4.5m
+      meas tran drain_final avg drain from=2.3m to=2.5m
       let deviation = drain - drain_final
       let size = abs(deviation) * (time ge 0.5m)
       let peak = vecmax(size)
