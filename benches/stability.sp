@@ -39,6 +39,10 @@ iprobe5 0 sink5 dc 0 ac 0
 iprobe6 0 sink6 dc 0 ac 0
 
 .control
+* guesses for the run's temperature, taken up by the reset before each analysis
+if $temp ne 27
+  alterparam guess_temp = $temp
+end
 save v(cmfb1) v(cmfb2) v(cmfb3) v(cmfb4) v(cmfb5) v(cmfb6)
 + v(sink1) v(sink2) v(sink3) v(sink4) v(sink5) v(sink6)
 + i(vprobe1) i(vprobe2) i(vprobe3) i(vprobe4) i(vprobe5) i(vprobe6)
@@ -46,6 +50,7 @@ save v(cmfb1) v(cmfb2) v(cmfb3) v(cmfb4) v(cmfb5) v(cmfb6)
 
 * cmfb loops, phase margin at the last unity crossing of the loop gain
 set cmfb_worst = 360
+set cmfb_lag_worst = 1000
 * the range by its pin; the reset also picks the nodesets of that range
 foreach r 0 1
   alterparam range_sel=$r
@@ -70,9 +75,25 @@ foreach r 0 1
     if margin lt $cmfb_worst
       set cmfb_worst = "$&margin"
     end
+
+    * The neighbours' coupling makes some loops lag by 180 degrees below
+    * crossover, where their gain must stay above 0 dB. The lowest gain
+    * there is printed, because the phase margin does not show it.
+    let lag = 180 + loop_deg - 360 * floor((loop_deg + 180) / 360 + 0.5)
+    let lagging = (real(frequency) lt crossing) * (lag le 0)
+    if vecmax(lagging) gt 0
+      let lag_gain = vecmin(loop_db + 1000 * (1 - lagging))
+      echo "cmfb_gain_at_180_node{$k}_range{$r}_db = $&lag_gain"
+      if lag_gain lt $cmfb_lag_worst
+        set cmfb_lag_worst = "$&lag_gain"
+      end
+    end
   end
 end
 echo "cmfb_pm_deg = $cmfb_worst"
+if $cmfb_lag_worst lt 1000
+  echo "cmfb_lowest_gain_at_180_db = $cmfb_lag_worst"
+end
 
 * VTUNE servo: a 10 % step of ibias at 1 ms on each range. VTUNE is meant not to
 * follow ibias, so its excursion past the final value is read in % of that value.

@@ -812,3 +812,111 @@ Bench times
    bench without its guesses (13.5 to 8.8 minutes) and the thd transient
    over four periods in place of six (15.6 to 9.7 minutes) account for the
    difference, while the fault whose patch had failed there added its runs.
+Third cut: loops
+----------------
+
+Drain-loop phase margin
+   The drain loop has two integrating nodes (M2's drain h and the second
+   stage's output g), so a step always comes back past its final value once
+   and its stability is read from the loop gain instead. Bench ``cell_pm``
+   builds cells d and α1f from their strings and the drain block with the
+   p side's loop open between the second-stage output and M4's gate. A
+   0 V source sits in the break and a current source drives M4's gate, and
+   the loop gain comes from the two ac runs by Tian's formula. Row
+   ``regulation_phase_margin`` holds the worst of the four cases at every
+   corner to at least 45°.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - d, 25 mV
+        - α1f, 25 mV
+        - d, 100 mV
+        - α1f, 100 mV
+      * - tt
+        - 67.3° at 3.8 kHz
+        - 59.2° at 3.6 kHz
+        - 68.8° at 8.7 kHz
+        - 58.7° at 8.0 kHz
+      * - ss_cold
+        - 66.3° at 4.3 kHz
+        - 57.0° at 3.9 kHz
+        - 67.2° at 10.1 kHz
+        - 56.0° at 8.9 kHz
+      * - ff_hot
+        - 66.1° at 3.3 kHz
+        - 59.0° at 3.1 kHz
+        - 68.1° at 7.2 kHz
+        - 59.5° at 6.9 kHz
+      * - tt, 0 C
+        - 68.3° at 4.3 kHz
+        - 60.1° at 4.0 kHz
+        - 69.0° at 9.9 kHz
+        - 58.5° at 9.0 kHz
+      * - tt, 70 C
+        - 66.1° at 3.3 kHz
+        - 58.3° at 3.1 kHz
+        - 68.7° at 7.3 kHz
+        - 59.1° at 6.9 kHz
+
+   These are from bench ``cell_pm`` on the schematic of commit a01d043. The
+   bench checks its own arithmetic on a loop of two ideal stages whose gain
+   it works out from the element values, with about as much capacitance on
+   the gate side of the break as on the driving side. The probe reads that
+   loop within 2e-8 % at every frequency (63.8° against 63.8°), while the
+   voltage ratio alone reads 84.4°, and the deck prints no figure if the
+   agreement is worse than 0.1 %. On the cells themselves we moved the
+   break to M6's gate in a copy of the deck and read the same four margins
+   to four digits (tt). Below crossover the phase comes no closer than 37°
+   to −180° (tt, both cells, both VTUNE values), and the DC loop gain is 69
+   to 76 dB.
+
+Regulation figure from a settled servo
+   Locked row ``regulation_stability`` reads the drains of cells b2 and b4
+   in the whole filter after a 20 mV input step with 100 us edges. The
+   first version of the bench read each drain alone, so any move of VTUNE or
+   vc during the run counted as regulation. The transient now starts from
+   the operating point, where VTUNE and vc move by less than 0.13 uV before
+   the step at every corner, and each drain is read against vc. The figure is the largest swing of drain minus vc past its final
+   value after the main excursion, in % of that excursion. It is the
+   return lobe described under "Input-step ringing", not a ringing, and
+   the drains are back within 0.5 uV of their final value 1 ms after the
+   step.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - 30 Hz range
+        - 120 Hz range
+        - Drain alone, before
+      * - tt
+        - 21.1 % (b2p)
+        - 40.1 % (b2p)
+        - 39.8 %
+      * - ss_cold
+        - 24.1 % (b2p)
+        - 52.8 % (b2p)
+        - 55.4 %
+      * - ff_hot
+        - 21.4 % (b2p)
+        - 37.2 % (b2n)
+        - 37.5 %
+
+   The new figures are from bench ``stability`` on the schematic with the
+   extracted core (commit a01d043). The row stays out of reach and is
+   listed in ``signoff/pending``, and the loop's stability is held by row
+   ``regulation_phase_margin``.
+
+Stability bench time
+   Most of the bench's time goes into operating points. Each of its 24 ac
+   runs and 4 transients solves the whole filter again, in about 30 Newton
+   iterations of 0.12 s (tt, KLU). At tt the cmfb probes took 87 s, the
+   servo steps 68 s and the regulation steps 59 s (commit c791716, plain
+   ngspice on the deck that signoff wrote). The servo's VTUNE moves over
+   milliseconds, and 50 us steps in place of 20 us read the same excursion
+   within 0.01 % at tt and ss_cold. The drains settle 1 ms after the input
+   step, so that transient ends at 2.5 ms in place of 4.5 ms with its 5 us
+   steps kept, which moves the worst figure from 40.18 to 40.07 % at tt and
+   leaves it at 52.83 % at ss_cold. The cmfb runs are unchanged.
