@@ -97,8 +97,8 @@ end
 
 * VTUNE servo: a 10 % step of ibias at 1 ms on each range. VTUNE is meant not to
 * follow ibias, so its excursion past the final value is read in % of that value.
-* VTUNE moves over milliseconds, and 50 us steps read the same figure to three
-* digits as 20 us steps at tt and ss_cold in less than half the time.
+* VTUNE moves over milliseconds, and 50 us steps read the same excursion as
+* 20 us steps within 0.01 % at tt and ss_cold, in less than half the time.
 set servo_worst = 0
 alterparam ibias_step=1n
 foreach r 0 1
@@ -133,8 +133,8 @@ echo "servo_overshoot_pct = $servo_worst"
 * value after the main excursion, in % of that excursion. After any input
 * step this return lobe is there by construction, because the loop has two
 * integrating nodes, so the figure is not a measure of damping (bench cell_pm
-* gives the phase margin). The drains are back within 0.5 uV of their final
-* value 1 ms after the step, so the run ends at 2.5 ms.
+* gives the phase margin). At tt the drains are back within 0.5 uV of their
+* final value 1 ms after the step, so the run ends at 2.5 ms.
 set regulation_worst = 0
 alterparam vin_step=0.02
 foreach r 0 1

@@ -930,7 +930,7 @@ Regulation figure from a settled servo
    the operating point, where VTUNE and vc move by less than 0.13 uV before
    the step at every corner, and each drain is read against vc. The figure is the largest swing of drain minus vc past its final
    value after the main excursion, in % of that excursion. It is the
-   return lobe described under "Input-step ringing", not a ringing, and
+   return lobe described under "Input-step ringing", not a ringing. At tt
    the drains are back within 0.5 uV of their final value 1 ms after the
    step.
 
