@@ -922,6 +922,57 @@ Drain-loop phase margin
    to −180° (tt, both cells, both VTUNE values), and the DC loop gain is 69
    to 76 dB.
 
+Lead resistor in res_high_po
+   ngspice drops the temperature coefficient of res_xhigh_po, so the cmfb
+   lead resistor read 16.01 MΩ at 0, 27 and 70 C (18.41 MΩ with high
+   passives), and the cmfb margins at the ends of the temperature range
+   were not shown. The resistor is now six res_high_po units of w = 0.35,
+   l = 2680 um in series. They read 16.00 MΩ at tt and 27 C, 15.80 and
+   16.39 MΩ at 0 and 70 C, and 17.40 to 18.05 MΩ with high passives
+   (operating point of the six units alone). They take about 5600 um\ :sup:`2`
+   in each cmfb against 760 um\ :sup:`2` of xhigh poly. The worst loop
+   reads 56.2, 54.9 and 53.6° at tt, ss_cold and ff_hot (bench
+   ``stability``, schematic with the extracted core, commit a01d043)
+   against 56.1, 54.8 and 53.3° with the xhigh resistor.
+
+   The bench also prints the lowest loop gain where a loop's phase lags by
+   180° below crossover, because the phase margin does not show it (see
+   "Phase margin alone hides this loop").
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Process corner
+        - 0 C
+        - 70 C
+      * - tt (1.8 V)
+        - 55.6°, 9.6 dB
+        - 56.4°, 7.6 dB
+      * - ss_cold (1.62 V, high passives)
+        - 54.9°, 12.2 dB
+        - 56.5°, 10.8 dB
+      * - ff_hot (1.98 V, low passives)
+        - not shown
+        - 53.6°, 3.1 dB
+
+   Each entry is the worst loop's phase margin (x3 in every case) and the
+   lowest gain at 180° of lag (x2 on the 120 Hz range, x3 at ff_hot), from
+   the cmfb part of bench ``stability`` run with ``--at temp=0,70`` on the
+   schematic with the extracted core (commit 85ad00e, before the unit
+   strings). The guesses in ``benches/nodeset_core.spice`` are fitted at the
+   sign-off corners only, so at the other temperature every operating point
+   needed true gmin stepping and a whole run took more than 20 minutes. For
+   these runs the guesses were replaced by each temperature's own solution.
+   At ff, 0 C, 1.98 V that solution is the second operating point described
+   above (r1_top at 1.83 V on the 30 Hz range), so that case is not shown
+   until the guess generator's solutions are in the nodeset files.
+
+   With the unit strings the worst loop falls to 49.3, 50.0 and 48.9° at
+   tt, ss_cold and ff_hot (x5 or x3 on the 120 Hz range), and the lowest
+   gain at 180° of lag to 8.7, 11.4 and 2.7 dB (bench ``stability``,
+   schematic with the extracted core, commit ed66157). The row still holds,
+   but the temperature ends have not been run on these strings.
+
 Regulation figure from a settled servo
    Locked row ``regulation_stability`` reads the drains of cells b2 and b4
    in the whole filter after a 20 mV input step with 100 us edges. The
@@ -955,7 +1006,8 @@ Regulation figure from a settled servo
         - 37.5 %
 
    The new figures are from bench ``stability`` on the schematic with the
-   extracted core (commit a01d043). The row stays out of reach and is
+   extracted core (commit a01d043). With the unit strings the 120 Hz range
+   reads 39.6, 52.7 and 35.8 % (b2, commit ed66157). The row stays out of reach and is
    listed in ``signoff/pending``, and the loop's stability is held by row
    ``regulation_phase_margin``.
 
@@ -970,3 +1022,23 @@ Stability bench time
    step, so that transient ends at 2.5 ms in place of 4.5 ms with its 5 us
    steps kept, which moves the worst figure from 40.18 to 40.07 % at tt and
    leaves it at 52.83 % at ss_cold. The cmfb runs are unchanged.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Before (CPU s)
+        - After (CPU s)
+      * - tt
+        - 294
+        - 129
+      * - ss_cold
+        - 215 (first version of this cut)
+        - 130
+      * - ff_hot
+        - 233
+        - 160
+
+   Each figure is the user time of one ``signoff sim`` of the bench on a
+   shared machine, one ngspice thread. Before is the deck of commit
+   16f1bf9 with the current cells, after is commit ed66157.
