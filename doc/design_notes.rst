@@ -584,6 +584,184 @@ A second operating point at ff, 0 C
    picks its process from the kit's threshold shift and its temperature
    from ngspice's own variable.
 
+Drain-loop phase margin
+   The drain loop has two integrating nodes (M2's drain h and the second
+   stage's output g), so a step always comes back past its final value once
+   and its stability is read from the loop gain instead. Bench ``cell_pm``
+   builds cells d and α1f from their strings and the drain block with the
+   p side's loop open between the second-stage output and M4's gate. A
+   0 V source sits in the break and a current source drives M4's gate, and
+   the loop gain comes from the two ac runs by Tian's formula. Row
+   ``regulation_phase_margin`` holds the worst of the four cases at every
+   corner to at least 45°.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - d, 25 mV
+        - α1f, 25 mV
+        - d, 100 mV
+        - α1f, 100 mV
+      * - tt
+        - 67.3° at 3.8 kHz
+        - 59.2° at 3.6 kHz
+        - 68.8° at 8.7 kHz
+        - 58.7° at 8.0 kHz
+      * - ss_cold
+        - 66.3° at 4.3 kHz
+        - 57.0° at 3.9 kHz
+        - 67.2° at 10.1 kHz
+        - 56.0° at 8.9 kHz
+      * - ff_hot
+        - 66.1° at 3.3 kHz
+        - 59.0° at 3.1 kHz
+        - 68.1° at 7.2 kHz
+        - 59.5° at 6.9 kHz
+      * - tt, 0 C
+        - 68.3° at 4.3 kHz
+        - 60.1° at 4.0 kHz
+        - 69.0° at 9.9 kHz
+        - 58.5° at 9.0 kHz
+      * - tt, 70 C
+        - 66.1° at 3.3 kHz
+        - 58.3° at 3.1 kHz
+        - 68.7° at 7.3 kHz
+        - 59.1° at 6.9 kHz
+
+   These are from bench ``cell_pm`` on the schematic of commit a01d043. The
+   bench checks its own arithmetic on a loop of two ideal stages whose gain
+   it works out from the element values, with about as much capacitance on
+   the gate side of the break as on the driving side. The probe reads that
+   loop within 2e-8 % at every frequency (63.8° against 63.8°), while the
+   voltage ratio alone reads 84.4°, and the deck prints no figure if the
+   agreement is worse than 0.1 %. On the cells themselves we moved the
+   break to M6's gate in a copy of the deck and read the same four margins
+   to four digits (tt). Below crossover the phase comes no closer than 37°
+   to −180° (tt, both cells, both VTUNE values), and the DC loop gain is 69
+   to 76 dB.
+
+Lead resistor in res_high_po
+   ngspice drops the temperature coefficient of res_xhigh_po, so the cmfb
+   lead resistor read 16.01 MΩ at 0, 27 and 70 C (18.41 MΩ with high
+   passives), and the cmfb margins at the ends of the temperature range
+   were not shown. The resistor is now six res_high_po units of w = 0.35,
+   l = 2680 um in series. They read 16.00 MΩ at tt and 27 C, 15.80 and
+   16.39 MΩ at 0 and 70 C, and 17.40 to 18.05 MΩ with high passives
+   (operating point of the six units alone). They take about 5600 um\ :sup:`2`
+   in each cmfb against 760 um\ :sup:`2` of xhigh poly. The worst loop
+   reads 56.2, 54.9 and 53.6° at tt, ss_cold and ff_hot (bench
+   ``stability``, schematic with the extracted core, commit a01d043)
+   against 56.1, 54.8 and 53.3° with the xhigh resistor.
+
+   The bench also prints the lowest loop gain where a loop's phase lags by
+   180° below crossover, because the phase margin does not show it (see
+   "Phase margin alone hides this loop").
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Process corner
+        - 0 C
+        - 70 C
+      * - tt (1.8 V)
+        - 55.6°, 9.6 dB
+        - 56.4°, 7.6 dB
+      * - ss_cold (1.62 V, high passives)
+        - 54.9°, 12.2 dB
+        - 56.5°, 10.8 dB
+      * - ff_hot (1.98 V, low passives)
+        - not shown
+        - 53.6°, 3.1 dB
+
+   Each entry is the worst loop's phase margin (x3 in every case) and the
+   lowest gain at 180° of lag (x2 on the 120 Hz range, x3 at ff_hot), from
+   the cmfb part of bench ``stability`` run with ``--at temp=0,70`` on the
+   schematic with the extracted core (commit 85ad00e, before the unit
+   strings). The guesses in ``benches/nodeset_core.spice`` are fitted at the
+   sign-off corners only, so at the other temperature every operating point
+   needed true gmin stepping and a whole run took more than 20 minutes. For
+   these runs the guesses were replaced by each temperature's own solution.
+   At ff, 0 C, 1.98 V that solution is the second operating point described
+   above (r1_top at 1.83 V on the 30 Hz range), so that case is not shown
+   until the guess generator's solutions are in the nodeset files.
+
+   With the unit strings the worst loop falls to 49.3, 50.0 and 48.9° at
+   tt, ss_cold and ff_hot (x5 or x3 on the 120 Hz range), and the lowest
+   gain at 180° of lag to 8.7, 11.4 and 2.7 dB (bench ``stability``,
+   schematic with the extracted core, commit ed66157). The row still holds,
+   but the temperature ends have not been run on these strings.
+
+Regulation figure from a settled servo
+   Locked row ``regulation_stability`` reads the drains of cells b2 and b4
+   in the whole filter after a 20 mV input step with 100 us edges. The
+   first version of the bench read each drain alone, so any move of VTUNE or
+   vc during the run counted as regulation. The transient now starts from
+   the operating point, where VTUNE and vc move by less than 0.13 uV before
+   the step at every corner, and each drain is read against vc. The figure is the largest swing of drain minus vc past its final
+   value after the main excursion, in % of that excursion. It is the
+   return lobe described under "Input-step ringing", not a ringing. At tt
+   the drains are back within 0.5 uV of their final value 1 ms after the
+   step.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - 30 Hz range
+        - 120 Hz range
+        - Drain alone, before
+      * - tt
+        - 21.1 % (b2p)
+        - 40.1 % (b2p)
+        - 39.8 %
+      * - ss_cold
+        - 24.1 % (b2p)
+        - 52.8 % (b2p)
+        - 55.4 %
+      * - ff_hot
+        - 21.4 % (b2p)
+        - 37.2 % (b2n)
+        - 37.5 %
+
+   The new figures are from bench ``stability`` on the schematic with the
+   extracted core (commit a01d043). With the unit strings the 120 Hz range
+   reads 39.6, 52.7 and 35.8 % (b2, commit ed66157). The row stays out of reach and is
+   listed in ``signoff/pending``, and the loop's stability is held by row
+   ``regulation_phase_margin``.
+
+Stability bench time
+   Most of the bench's time goes into operating points. Each of its 24 ac
+   runs and 4 transients solves the whole filter again, in about 30 Newton
+   iterations of 0.12 s (tt, KLU). At tt the cmfb probes took 87 s, the
+   servo steps 68 s and the regulation steps 59 s (commit c791716, plain
+   ngspice on the deck that signoff wrote). The servo's VTUNE moves over
+   milliseconds, and 50 us steps in place of 20 us read the same excursion
+   within 0.01 % at tt and ss_cold. The drains settle 1 ms after the input
+   step, so that transient ends at 2.5 ms in place of 4.5 ms with its 5 us
+   steps kept, which moves the worst figure from 40.18 to 40.07 % at tt and
+   leaves it at 52.83 % at ss_cold. The cmfb runs are unchanged.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Before (CPU s)
+        - After (CPU s)
+      * - tt
+        - 294
+        - 129
+      * - ss_cold
+        - 215 (first version of this cut)
+        - 130
+      * - ff_hot
+        - 233
+        - 160
+
+   Each figure is the user time of one ``signoff sim`` of the bench on a
+   shared machine, one ngspice thread. Before is the deck of commit
+   16f1bf9 with the current cells, after is commit ed66157.
+
 Integration
 -----------
 
