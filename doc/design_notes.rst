@@ -812,3 +812,60 @@ Bench times
    bench without its guesses (13.5 to 8.8 minutes) and the thd transient
    over four periods in place of six (15.6 to 9.7 minutes) account for the
    difference, while the fault whose patch had failed there added its runs.
+
+Third cut
+---------
+
+Start-up at the top of the supply
+   At ss, 0 C and 1.98 V the start-up bench reads 53.63 ms on the 120 Hz
+   range and 54.68 ms on the 30 Hz range against the specification's
+   50 ms (bench ``startup``, ss_cold at vdd = 1.98, schematic with the
+   extracted core, commit 16f1bf9 with its guesses renamed to the cells'
+   new gp and gn nodes, 13.9 CPU minutes). On both ranges the last signals
+   to settle are the state common modes, not VTUNE. During the 1 ms supply
+   ramp every cell's h node is pulled up with its drain through the
+   compensation device, M6 turns on, and M4 stays on until M3 has
+   discharged h at 0.6 nA. Meanwhile the sinks are off, so the state nodes
+   are charged to within 0.1 V of vdd (x2 and x4 at 1.88 V at 1 ms). The
+   cmfb can only raise its sink gates at the current of its 0.09 nA tails
+   into about 12 pF, so each node comes back at about 28 mV/ms, and as one
+   pair of neighbours comes down the other pair is thrown up in turn
+   (x1, x3 and x5 to 1.86 V at 24 ms on the 120 Hz range). The last node
+   reaches its 2 % at 51 to 54 ms. At 1.62 V the ramp couples less charge
+   onto h and the nodes start nearer vcm.
+
+   The same ramps were run alone in copies of the bench's deck (60 ms,
+   ss_cold, 1.98 V, plain ngspice, all nodes saved), with the settling read
+   against the value at 60 ms.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change in the copy
+        - 30 Hz range
+        - 120 Hz range
+      * - none
+        - VTUNE 50.9 ms, common modes 54.0 ms
+        - VTUNE 24.9 ms, common modes 53.1 ms
+      * - vc held at vdd by a PMOS switch for the first 5.5 ms
+        - VTUNE 51.1 ms, common modes 53.4 ms
+        - not run
+      * - as above, and replica_outp not reset during the vbp assist
+        - VTUNE 50.0 ms, common modes 53.6 ms
+        - not run
+      * - cmfb tails of two units in place of eight (about 0.36 nA)
+        - VTUNE 47.5 ms, common modes 16.1 ms
+        - VTUNE 15.3 ms, common modes 14.0 ms
+
+   Holding vc high does not help, because h is charged by the drain
+   through the compensation device and not through M2. Four times the
+   cmfb tail current brings every common mode in by 16 ms, so the cmfb's
+   slew rate is the cause on both ranges. A larger tail also moves the
+   cmfb's loop zero, so its stability must be shown again before it is
+   taken (bench ``stability``). With that change the 30 Hz range is left
+   with the servo's own tail. The replica's drains come up only at about
+   12 ms, for the same reason as the cells', and until then the servo
+   reads far too much gm. The stuck detector fires three times between
+   5.5 and 9 ms and leaves VTUNE at 54 to 59 mV against its final 14.0 mV,
+   and the servo comes down from there with a time constant of about
+   10 ms. That tail is still open.
