@@ -81,24 +81,25 @@ vdd vdd 0 {{vdd}}
 vrange range 0 dc {{vdd*range_sel}}
 bsrcp srcp 0 v = v(vcm)
 bsrcn srcn 0 v = v(vcm)
+{start}
 .control
 set num_threads=1
 set filetype=ascii
-op
+{step}op
 write {raw}
-alterparam range_sel=1
-reset
-op
-write {raw_120}
 .endc
 .end
 """
+RANGE_STEP = "alterparam range_sel=1\nreset\n"
 FIXTURE = os.path.join(ROOT, "benches", "fixture.spice")
 GUESSES = ".include benches/nodeset.spice"
 
-# Every solve starts from no guesses. Started from the guesses of the
-# sign-off corners, the 120 Hz range at ff, 0 C, 1.98 V converged by gmin
-# stepping to a second operating point, with R1's top 0.57 V high.
+# Every solve of the 30 Hz range starts from no guesses. Started from the
+# guesses of the sign-off corners, the 120 Hz range at ff, 0 C, 1.98 V
+# converged by gmin stepping to a second operating point, with R1's top 0.57 V
+# high. The 120 Hz range starts from the 30 Hz range's solution at the same
+# condition, because from nothing it fell into a state with almost no
+# current in R1 at tt, 1.98 V (8 mV across it).
 V_R_RANGE = (0.05, 0.2)
 VTUNE_RATIO_RANGE = (3.5, 7.0)
 
@@ -238,27 +239,39 @@ def nodesets(names, solves, prefix="", within=""):
     return [PARAMETERS, *lines]
 
 
+def run_deck(name, deck, text):
+    with open(deck, "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", deck], cwd=ROOT, capture_output=True, text=True,
+                            timeout=3600)
+    if result.returncode != 0:
+        sys.stderr.write(result.stdout[-3000:] + result.stderr[-3000:])
+        raise RuntimeError(f"ngspice failed at {name}")
+    if "Transient op" in result.stdout:
+        raise RuntimeError(f"an operating point at {name} needed the transient fallback")
+
+
 def solve(condition, workdir):
     """Both ranges' operating points at one condition: [(process, vdd, temp, range_sel, names, values)]."""
     name, process, vdd, temp, res, cap = condition
     raw = os.path.join(workdir, f"{name}.raw")
     raw_120 = os.path.join(workdir, f"{name}_120.raw")
-    deck = os.path.join(workdir, f"{name}.sp")
     with open(FIXTURE) as handle:
         fixture = handle.read()
     if GUESSES not in fixture:
         raise RuntimeError(f"{FIXTURE} no longer includes the guesses")
-    with open(deck, "w") as handle:
-        handle.write(DECK.format(models=models(process, res, cap), temp=temp, vdd=vdd, root=ROOT,
-                                 fixture=fixture.replace(GUESSES, "").replace(".include cells/", f".include {ROOT}/cells/"),
-                                 raw=raw, raw_120=raw_120))
-    result = subprocess.run(["ngspice", "-b", deck], cwd=ROOT, capture_output=True, text=True,
-                            timeout=3600)
-    if result.returncode != 0 or not os.path.exists(raw_120):
-        sys.stderr.write(result.stdout[-3000:] + result.stderr[-3000:])
-        raise RuntimeError(f"ngspice failed at {name}")
-    if "Transient op" in result.stdout:
-        raise RuntimeError(f"an operating point at {name} needed the transient fallback")
+    fields = dict(models=models(process, res, cap), temp=temp, vdd=vdd, root=ROOT,
+                  fixture=fixture.replace(GUESSES, "").replace(".include cells/", f".include {ROOT}/cells/"))
+    def start(path):
+        names, values = read_raw(path)
+        return "\n".join(f".nodeset {node}={value:.6g}" for node, value in zip(names, values)
+                         if node.startswith("v(") and "#" not in node)
+
+    run_deck(name, os.path.join(workdir, f"{name}.sp"), DECK.format(**fields, start="", step="", raw=raw))
+    run_deck(name, os.path.join(workdir, f"{name}_120.sp"),
+             DECK.format(**fields, start=start(raw), step=RANGE_STEP, raw=raw_120))
+    run_deck(name, os.path.join(workdir, f"{name}_30.sp"),
+             DECK.format(**fields, start=start(raw_120), step="", raw=raw))
     solved = [(process, vdd, temp, 0, *read_raw(raw)), (process, vdd, temp, 1, *read_raw(raw_120))]
     check(name, solved)
     return solved

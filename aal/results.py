@@ -7,6 +7,7 @@ The limits come from the configurations in signoff/ that the runs read.
 
 import argparse
 import csv
+import math
 import os
 import re
 import tomllib
@@ -85,21 +86,42 @@ def format_value(value):
     return f"{value:.4g}"
 
 
-def table(run_dirs):
+def held_at(spec):
+    """Corners at which a row is judged: its own list, else tt for mismatch rows
+    and every corner for the others."""
+    return spec.get("corners", ["tt"] if "samples" in spec else CORNERS)
+
+
+def number(entry):
+    try:
+        value = float(entry["value"])
+    except ValueError:
+        raise ValueError(f"row {entry['row']} at {entry['where']}: {entry['value']!r} is no number") from None
+    if not math.isfinite(value):
+        raise ValueError(f"row {entry['row']} at {entry['where']}: {entry['value']!r} is not finite")
+    return value
+
+
+def table(run_dirs, configs=CONFIGS):
     lines = []
     for run_dir in run_dirs:
         name = os.path.basename(os.path.normpath(run_dir))
-        if name not in CONFIGS:
+        if name not in configs:
             raise ValueError(f"{run_dir} is not the run folder of a known configuration")
-        specs = load_rows(CONFIGS[name])
+        specs = load_rows(configs[name])
         by_row = {}
         for entry in read_values(run_dir):
             if entry["row"] not in specs:
                 raise ValueError(f"row {entry['row']} of {run_dir} is in no configuration")
             by_row.setdefault(entry["row"], []).append(entry)
+        for row, spec in specs.items():
+            corners = {split_where(e["where"])[0] for e in by_row.get(row, [])}
+            lost = [corner for corner in held_at(spec) if corner not in corners]
+            if lost:
+                raise ValueError(f"row {row} has no figure at {', '.join(lost)} in {run_dir}")
         for row, entries in by_row.items():
             spec = specs[row]
-            placed = [(*split_where(e["where"]), float(e["value"])) for e in entries]
+            placed = [(*split_where(e["where"]), number(e)) for e in entries]
             cells = []
             for corner in CORNERS:
                 found = [value for where, _, value in placed if where == corner]

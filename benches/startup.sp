@@ -14,6 +14,11 @@ save v(vdd) v(xdut.xcore.vtune_sel) v(vcm) v(xdut.xcore.x1p) v(xdut.xcore.x1n)
 + v(xdut.xcore.x2p) v(xdut.xcore.x2n) v(xdut.xcore.x3p) v(xdut.xcore.x3n)
 + v(xdut.xcore.x4p) v(xdut.xcore.x4n) v(xdut.xcore.x5p) v(xdut.xcore.x5n) v(outp) v(outn)
 
+* guesses for the run's temperature, which reaches a deck only through its models
+if $temp ne 27
+  alterparam guess_temp = $temp
+end
+
 * final values from the operating point of each range, the state with the right
 * centre frequency. VTUNE is taken from vdd, so that its 2 % is 0.5 mV on the
 * 30 Hz range rather than 36 mV of a node voltage
