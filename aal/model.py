@@ -189,9 +189,15 @@ def kept_nodesets(text, scopes, prefix="", temp=27.0):
     return "\n".join(kept) + "\n"
 
 
+# the benches' step to the guesses of their temperature; the model has no guesses
+GUESS_TEMP = re.compile(r"^\* guesses for the run's temperature.*\n"
+                        r"if \$temp ne 27\n(?:\s+(?:alterparam guess_temp = \$temp|reset)\n)+end\n", re.M)
+
+
 def model_deck(deck_path, osdi, parameters, vdd):
     """A transistor bench deck with the Verilog-A model in place of the filter."""
-    title, *lines = Path(deck_path).read_text().split("\n")
+    text = GUESS_TEMP.sub("", Path(deck_path).read_text())
+    title, *lines = text.split("\n")
     body = [line for line in lines if line.strip() != f".include {FIXTURE}"]
     return "\n".join([f"{title}, Verilog-A model", ".control", f"pre_osdi {osdi}", ".endc",
                       f".param vdd={vdd}", f".include {parameters}", f".include {ROOT / MODEL_FIXTURE}", *body])

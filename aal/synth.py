@@ -31,10 +31,11 @@ FC_DESIGN_HZ = 28.5 * 1.045
 # the middle of the windows of 19.5 to 40.5 Hz and 78 to 162 Hz.
 # With unit strings in every cell and in the replica, the process corners at
 # 0 C and 70 C and the input common mode at vcm +- 50 mV spread the 30 Hz range
-# over 23.32 to 38.26 Hz and the 120 Hz range over 93.35 to 153.8 Hz (bench
-# response, schematic). Their geometric middles sit 6.5 % above those of the
-# windows (28.10 and 112.4 Hz), so the nodes are that much larger again.
-SPEED_FACTOR = 33.54 / 28.5 * 25.15 / 28.5 / 0.9394
+# over 20.92 to 34.45 Hz and the 120 Hz range over 83.96 to 138.1 Hz (whole
+# sign-off run of commit 64af63b, schematic with the extracted core). Their
+# geometric middles sit 4.5 % below those of the windows (28.10 and
+# 112.4 Hz), so the nodes are 4.5 % smaller again.
+SPEED_FACTOR = 33.54 / 28.5 * 25.15 / 28.5 / 0.9394 / 1.0455
 
 # least differential node capacitance for the G sizing, gates included; a node
 # whose smallest coupling cannot be drawn at the least unit width gets more

@@ -2,6 +2,7 @@
 
 import math
 import os
+from pathlib import Path
 
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
@@ -283,3 +284,11 @@ def test_nodesets_keep_their_parameters_at_the_run_temperature():
         ".param guess_dt={guess_temp-27}",
         ".nodeset v(n1)={1.0+(0.001)*guess_dt}",
     ]
+
+
+def test_model_decks_drop_the_benches_temperature_guesses():
+    for deck in ("response.sp", "impulse.sp", "thd.sp"):
+        text = model.model_deck(Path(model.ROOT) / "benches" / deck, "aalwaveletfilter.osdi",
+                                "model_parameters.spice", 1.8)
+        assert "guess_temp" not in text and "$temp" not in text, deck
+        assert ".control" in text
