@@ -59,7 +59,7 @@ foreach run 1 0
   end
   * every node starts at 0 V, as in an unpowered chip; from an operating point
   * ngspice would start at the supply's dc value, the powered state
-  tran 50u 60m 0 50u uic
+  tran 50u 51m 0 50u uic
   let vt = v(vdd) - v(xdut.xcore.vtune_sel)
   let vcm = v(vcm)
   let cma = (v(xdut.xcore.x1p) + v(xdut.xcore.x1n)) / 2

@@ -1,9 +1,7 @@
 aalwaveletfilter supply current on both ranges and of each block, reference current included
 .include cells/filter_core.spice
 
-* No nodesets: at 1.8 V and 27 C the ss and ff runs would get the tt guesses,
-* which cost ss about 5 minutes of gmin stepping a range against about 1
-* minute with none. The currents come out the same without them.
+.include benches/nodeset_core.spice
 
 .param range_sel=0
 vdd vdd 0 {vdd}
@@ -32,6 +30,11 @@ xcore inp inn outp outn vcm ibias range
 + vdd_stack vdd_reg vdd_cmfb vdd_bias vdd_vcgen vdd_divider 0 filter_core
 
 .control
+* guesses for the run's temperature, which reaches a deck only through its models
+if $temp ne 27
+  alterparam guess_temp = $temp
+  reset
+end
 save i(vdd) i(vstack) i(vreg) i(vcmfb) i(vbias) i(vvcgen) i(vdivider)
 
 * averaged over a short transient from the operating point, since a failed
