@@ -46,7 +46,8 @@ signoff:
 # crossing of the specification's ranges, and the other whole-filter benches
 # at the four supply and temperature crossings. One run folder per corner under
 # build/crossings, failures kept, and their table in build/crossings/crossings.rst.
-# The mismatch rows run at tt in CI alone (--samples 0 here).
+# Two mismatch samples at the four supply and temperature crossings, so that
+# bench offset runs there; the 30-sample rows run at tt in CI.
 CROSSINGS := benches/crossings.toml
 JOBS ?= 2
 BLOCK_BENCHES := cell_gm cell_loop cell_pm cell_rout bias stability response
@@ -56,7 +57,7 @@ OTHER_CROSSINGS := ss_rc_low ff_rc_high sf fs ff_cold_rc_high fs_rc_low sf_rc_hi
 crossings: layout
 	mkdir -p build/crossings
 	for corner in $(SUPPLY_CROSSINGS); do \
-	    signoff sim $(CROSSINGS) $(BLOCK_BENCHES) $(FILTER_BENCHES) --corner $$corner --samples 0 \
+	    signoff sim $(CROSSINGS) $(BLOCK_BENCHES) $(FILTER_BENCHES) --corner $$corner --samples 2 \
 	        --out build/crossings/$$corner -j $(JOBS) > build/crossings/$$corner.log 2>&1 || true; \
 	done
 	for corner in $(OTHER_CROSSINGS); do \
