@@ -5,7 +5,9 @@ The plan of the filter was reviewed before design work by reviewers who had
 no part in it and worked from the requirements and the plan alone. They
 reported only faults they could show with a concrete case. A second reading
 of the plan and the specification later added two cases (R1 and R2 below),
-and the plan of the second cut was reviewed in the same way (S1 to S5).
+and the plan of the second cut was reviewed in the same way (S1 to S5),
+and the second cut itself by running it where its corners do not reach
+(T1 to T8).
 The table keeps each finding with the fix taken and the test, bench or
 signoff row that covers it. Rows and benches named here are those of
 ``signoff/aalwaveletfilter.toml``.
@@ -257,3 +259,116 @@ now fixed in the drawn core.
      - the corners fs_rc_low and sf_rc_high of ``make crossings``. R1's
        current over the reference is not printed, because the bias bench
        runs the extracted replica bias, which keeps no device names.
+
+Review of the second cut beyond its corners
+-------------------------------------------
+
+A review of the second cut ran the benches where the sign-off corners do
+not reach: the temperature ends at every process corner, both supply ends,
+and 30 mismatch samples of the whole filter. Its findings and what covers
+each of them now:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - T1
+     - ff, 0 C, 1.98 V, resistance and capacitance low, vcm ± 50 mV. fc_30
+       reads 40.37 to 40.95 Hz and fc_120 163.1 to 164.1 Hz, above both
+       windows, and at vcm the operating point fell back to a transient and
+       read 436 Hz.
+     - high
+     - Every input string of the cells and the replica is now one unit,
+       0.42 um wide in segments of 16 to 20 um, so that no cell drifts
+       against another or against the replica with process and temperature
+       (design notes, "Strings of different widths drift apart"). The nodes
+       were then scaled to put the spread's geometric middle on each
+       window's. The nodesets are solved with no guesses at every process
+       corner of the lock at both supply and temperature ends, each solution
+       is checked for the working state, and a deck picks the guesses of its
+       process and temperature. In the whole sign-off run of commit 64af63b
+       (schematic with the extracted core) every temperature row read 20.92
+       to 34.45 Hz and 83.96 to 138.1 Hz with ratios of 3.998 to 4.018, and
+       no operating point fell back to a transient.
+     - rows fc_30_temperature, fc_120_temperature and
+       fc_ratio_temperature at 0 C and 70 C at every process corner, and
+       fc_30_cm_shift and fc_120_cm_shift; ``tests/test_synth.py`` (unit
+       strings, segment ranges, delta of b4); ``tests/test_nodeset.py``;
+       bench ``spread`` (``make spread``)
+   * - T2
+     - ss, 0 C, 1.98 V, resistance and capacitance high. Start-up takes
+       54.7 ms on the 30 Hz range and 53.6 ms on the 120 Hz range against
+       50 ms.
+     - high
+     - With the replica of delta 10 and the regenerated nodesets, start-up
+       reads 27.3 to 38.9 ms at 1.62 V and 1.98 V on ss_cold and ff_hot and
+       30.1 to 40.1 ms at the three corners (whole sign-off run of commit
+       64af63b). Four times the cmfb tail current also brought the common
+       modes in by 16 ms on the second cut, but took the cmfb margin to
+       34 degrees, so it was not taken (design notes, "Start-up at the top
+       of the supply").
+     - row startup_supply at 1.62 V and 1.98 V on ss_cold and ff_hot;
+       row startup at every corner
+   * - T3
+     - tt, 30 mismatch samples. The ratio of the centre frequencies has
+       3.0 % sigma about 3.945, and 8 samples fall outside 3.84 to 4.16.
+     - high
+     - The replica's own drain-to-drain error was the largest part (a linear
+       mismatch budget of the replica, design notes "Ratio of the centre
+       frequencies under mismatch"). The replica now has delta 10, six M2
+       copies a side and five target units on the 30 Hz range against
+       twenty on the 120 Hz range. The ratio reads 1.437 % sigma about
+       4.006 with no sample outside 3.84 to 4.16, against the 1.3 %
+       budget, and stays open.
+     - row fc_ratio_mismatch (bench ``offset``, 30 samples, sigma over
+       mean at most 1.3 %), listed in ``signoff/pending``
+   * - T4
+     - Every corner, 120 Hz range. regulation_stability reads 37.5 to
+       55.4 % against 20 %.
+     - medium
+     - The row is out of reach as defined (three attempts in the lock's
+       out_of_reach list). Bench ``stability`` now starts from a settled
+       servo and reads the drain against vc, and the loop's stability is
+       shown by its phase margin from a Tian probe at M4's gate, checked in
+       the same deck against a reference loop of known gain.
+     - row regulation_phase_margin (bench ``cell_pm``, cells d and
+       alpha1f, 25 and 100 mV, every corner); pending row
+       regulation_stability with its best figure
+   * - T5
+     - 0 C and 70 C. The cmfb lead resistor was res_xhigh_po, which ngspice
+       holds at 16.0 Mohm at every temperature.
+     - medium
+     - Six res_high_po units of 2.68 mm (16.0 Mohm at tt, 15.8 and
+       16.39 Mohm at 0 and 70 C).
+     - row cmfb_stability; bench ``stability`` at the temperature ends in
+       ``make crossings``
+   * - T6
+     - Model at any corner. The node capacitances came from the transistor
+       filter's own response, the defaults from an old netlist, and the
+       model filtered with no bias or supply and changed range at once.
+     - high
+     - Not yet done. It is the model's second pass, which follows this
+       cut.
+     - row model_fc; listed in ``signoff/pending``
+   * - T7
+     - A values.csv with a row or corner missing, or a nan. The results
+       table printed a blank or the nan and exited 0.
+     - medium
+     - Every configured row is expected at every corner that it is held
+       at, and a missing or non-finite figure fails.
+     - ``tests/test_results.py`` (a row missing at one corner, a row
+       missing everywhere, nan, inf, an empty and a text figure)
+   * - T8
+     - signoff/pending and doc/crossings.rst said every other row was met
+       at the crossings, but start-up, supply, impulse, thd and offset had
+       never run at one, and ss hot was missing.
+     - medium
+     - ``make crossings`` runs each block's benches and the whole-filter
+       response at every crossing, and the impulse, startup, thd, offset
+       and supply benches at ss, 0 C, 1.98 V; ff, 70 C, 1.62 V; ff, 0 C,
+       1.98 V with low passives; and ss, 70 C, 1.62 V with high passives.
+     - ``doc/crossings.rst``, which lists what was not run
