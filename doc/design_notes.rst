@@ -584,6 +584,15 @@ A second operating point at ff, 0 C
    picks its process from the kit's threshold shift and its temperature
    from ngspice's own variable.
 
+   With the replica of delta 10, the solve from no guesses fell twice into a
+   state with little current in R1: 8 mV across R1 on the 120 Hz range at
+   tt, 27 C, 1.98 V, and 17 mV on the 30 Hz range at ss, 70 C, 1.98 V. Each
+   range now starts from the other range's solution at the same condition,
+   from which both converged to the working state (about 100 mV across R1).
+   These are DC solutions, and the start-up bench, which ramps the supply
+   from 0 V, reached the working state at every corner and supply end that it
+   ran. It was not run at ss, 70 C, 1.98 V.
+
 Drain-loop phase margin
    The drain loop has two integrating nodes (M2's drain h and the second
    stage's output g), so a step always comes back past its final value once
@@ -815,6 +824,18 @@ Start-up at the top of the supply
    5.5 and 9 ms and leaves VTUNE at 54 to 59 mV against its final 14.0 mV,
    and the servo comes down from there with a time constant of about
    10 ms. That tail is still open.
+
+   Four times the cmfb tail current took the cmfb margin to 34.1 degrees at
+   ff_hot (bench ``stability``, schematic with the extracted core, a copy of
+   the cmfb with two tail units), so it was not taken. The replica of
+   delta 10, whose five times larger output and integrator change the
+   servo's start, then removed the miss: start-up reads 27.3 to 38.9 ms at
+   1.62 and 1.98 V on ss_cold and ff_hot, and 30.1 to 40.1 ms at the three
+   corners (whole sign-off run of commit 64af63b, 60 ms ramps). We did not
+   trace which part of the new replica's start does it. The ramps now last
+   51 ms, so that a start that has not settled reads over the 50 ms limit.
+   A time step of 100 us in place of 50 us moved the figures by under
+   0.3 ms and saved nothing (ss_cold, all three supplies).
 
 Integration
 -----------
