@@ -827,12 +827,12 @@ Start-up at the top of the supply
 
    Four times the cmfb tail current took the cmfb margin to 34.1 degrees at
    ff_hot (bench ``stability``, schematic with the extracted core, a copy of
-   the cmfb with two tail units), so it was not taken. The replica of
-   delta 10, whose five times larger output and integrator change the
-   servo's start, then removed the miss: start-up reads 27.3 to 38.9 ms at
-   1.62 and 1.98 V on ss_cold and ff_hot, and 30.1 to 40.1 ms at the three
-   corners (whole sign-off run of commit 64af63b, 60 ms ramps). We did not
-   trace which part of the new replica's start does it. The ramps now last
+   the cmfb with two tail units), so it was not taken. With the replica of
+   delta 10 (five times the output and the integrator), the unit strings
+   and the new guesses, start-up reads 27.3 to 38.9 ms at 1.62 and 1.98 V
+   on ss_cold and ff_hot, and 30.1 to 40.1 ms at the three corners (whole
+   sign-off run of commit 64af63b, 60 ms ramps). We did not trace which of
+   these changes removed the miss. The ramps now last
    51 ms, so that a start that has not settled reads over the 50 ms limit.
    A time step of 100 us in place of 50 us moved the figures by under
    0.3 ms and saved nothing (ss_cold, all three supplies).
