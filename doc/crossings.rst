@@ -29,6 +29,16 @@ the one that the sign-off runs. None of these runs is part of CI.
      - 1.62
      - 70
      - res and cap low
+   * - ff_cold_1v98
+     - ff
+     - 1.98
+     - 0
+     - res and cap low
+   * - ss_hot_1v62
+     - ss
+     - 1.62
+     - 70
+     - res and cap high
    * - ss_rc_low
      - ss
      - 1.8
@@ -74,238 +84,198 @@ response.
 Runs
 ----
 
-Every figure below comes from one of the runs in this table, with ngspice
-45 and one thread per ngspice process. "Extracted core" means that the
-replica cell and the replica bias are simulated from their Magic extraction
-of ``build/gds`` (capacitance only) and every other cell from its
-schematic. The CPU time is user plus system time from ``time``.
+The runs of this cut come from an export of commit a69c5d9 (``git
+archive``) with its GDS drawn by ``make layout``, ngspice 45, one thread
+per ngspice process, the replica cell and the replica bias from their
+extraction and every other cell from its schematic. The ``signoff sim``
+commands of ``make crossings`` ran in four lanes side by side, each with
+``-j 2``, from 19:19 UTC on 2026-12-24.
 
-.. list-table::
-   :header-rows: 1
+The four supply and temperature crossings (ss_cold_1v98, ff_hot_1v62,
+ff_cold_1v98, ss_hot_1v62) ran with ``--samples 2``, which also gives
+every bench two mismatch samples at the crossing, not only bench offset.
+Those sample runs took most of the lanes' time, and at 20:25 they were
+stopped so that the clean-clone run of CI could have the machine. Every
+nominal run of every bench at those four crossings had finished, and the
+figures below are read from their logs (the ``name = value`` lines that
+signoff reads, and the post-processing log of bench impulse). Because the
+commands were stopped, they wrote no ``values.csv``, so the table is not
+the one that ``aal/crossings.py`` writes. The mismatch samples that had
+finished are quoted for bench offset only. The other crossings ran
+afterwards with ``--samples 0``; what they gave is in the second table.
 
-   * - Run
-     - Commit
-     - Command
-     - Date (UTC)
-     - Netlist
-     - Wall clock (min)
-     - CPU (min)
-   * - C
-     - 837e9b3
-     - the ``signoff sim`` commands of ``make crossings``, benches
-       ``bias``, ``stability`` and ``response``
-     - 2026-12-24, 06:49 to 07:46
-     - extracted core
-     - 57 for the whole target
-     - 154.9 for the whole target
-   * - S
-     - 837e9b3
-     - the same commands, benches ``cell_loop`` and ``cell_gm``
-     - same run as C
-     - schematic (one Delta-gm cell in its fixture)
-     - (in C)
-     - (in C)
-   * - R
-     - 72f25cc
-     - ``make range_changes``
-     - 2026-12-23 23:54 to 2026-12-24 00:03
-     - extracted core
-     - 8.7
-     - 8.7
-   * - R2
-     - 837e9b3
-     - ``make range_changes``
-     - 2026-12-24, 06:49 to 06:50
-     - extracted core
-     - 0.9
-     - 0.9
-   * - M2
-     - 837e9b3
-     - ``make l2_mismatch JOBS=2``
-     - 2026-12-24, 06:50 to 06:55
-     - extracted core
-     - 4.7
-     - 9.1
+Supply and temperature crossings
+--------------------------------
 
-Run C was made in an export of commit 837e9b3 (``git archive``) with its
-GDS drawn by ``make layout`` at the start of the run. The target's
-``signoff sim`` commands ran in three lanes side by side, each with
-``-j 1``, so the nine corners took 57 minutes of wall clock where the
-target, one corner after the other with ``JOBS=2``, takes about two hours.
-One corner of benches ``cell_loop``, ``cell_gm``, ``bias`` and
-``stability`` took 22 to 27 minutes, almost all of it in the stability
-deck. Benches ``bias`` and ``response`` took 1 to 8 minutes at each review
-crossing. ``signoff sim`` labels every whole-filter figure "on the
-schematic" and writes ``schematic`` in ``values.csv``, because some of the
-bench's cells have no layout. The run folders' ``cells.spice`` show the
-extracted replica cell and replica bias in benches ``bias``,
-``stability``, ``response``, ``impulse`` and ``range_changes``.
-
-Run R predates the vcgen pull-up, the 13 pF servo integrator, the replica
-cell with three copies of M2 a side and R1's current from master units. It
-is kept for the range change that it failed, and R2 repeats it.
-
-Crossing results
-----------------
-
-Each figure is the worst over both ranges (and over the nodes or cells that
-the bench reads), with the place where it was found. Rows marked stretch are
-project rows of ``benches/crossings.toml`` that gate nothing. Benches
-``bias`` and ``cell_gm`` do not run at sf and fs, and the review crossings
-run only ``bias`` and ``response``.
+Each figure is the worst over both ranges and over the variants that the
+rows ask at that crossing (the corner itself, vcm ± 50 mV, 0 C and 70 C at
+the crossing's supply, and for start-up 1.62 V and 1.98 V). Note that the
+temperature and supply variants run at the crossing's process and
+passives, so ss_cold_1v98 at 70 C is ss, 70 C, 1.98 V. Bench supply runs at
+1.8 V and 27 C whatever the crossing, as its rows ask, so it only repeats
+the process of the sign-off corners.
 
 .. list-table::
    :header-rows: 1
 
    * - Row (bench)
-     - Run
      - Limit
      - ss_cold_1v98
      - ff_hot_1v62
-     - ss_rc_low
-     - ff_rc_high
-     - sf
-     - fs
-   * - cmfb_stability (stability), deg
-     - C
-     - at least 45
-     - 55.2 met (x1, 30 Hz)
-     - 51.4 met (x3, 120 Hz)
-     - 55.2 met (x3, 30 Hz)
-     - 54.9 met (x3, 120 Hz)
-     - 52.3 met (x3, 30 Hz)
-     - 58.2 met (x1, 120 Hz)
-   * - servo_stability (stability), %
-     - C
-     - at most 20
-     - 10.4 met (30 Hz)
-     - 0.031 met (30 Hz)
-     - 0.022 met (30 Hz)
-     - 8.27 met (30 Hz)
-     - 8.52 met (30 Hz)
-     - 0.046 met (30 Hz)
-   * - regulation_stability (stability), %
-     - C
-     - at most 20
-     - 36.1 missed (b4, 120 Hz)
-     - 45.2 missed (b2, 120 Hz)
-     - 42.2 missed (b2, 120 Hz)
-     - 38.7 missed (b2, 120 Hz)
-     - 37.4 missed (b2, 120 Hz)
-     - 42.4 missed (b2, 120 Hz)
-   * - bias_vtune_30 (bias), mV, stretch
-     - C
-     - at most 200
-     - 13.8 met
-     - 30.4 met
-     - 24.1 met
-     - 18.8 met
-     - not run
-     - not run
-   * - bias_vtune_120 (bias), mV, stretch
-     - C
-     - at most 200
-     - 75.4 met
-     - 167.3 met
-     - 117.3 met
-     - 105.0 met
-     - not run
-     - not run
-   * - cell_m4_on (cell_loop), nA
-     - S
-     - at least 0.1
-     - 1.55 met
-     - 1.31 met
-     - 1.46 met
-     - 1.46 met
-     - 1.63 met
-     - 1.29 met
-   * - cell_regulation_overshoot (cell_loop), %, stretch
-     - S
-     - at most 20
-     - 0.25 met
-     - 0.51 met
-     - 0.51 met
-     - 0.38 met
-     - 0.38 met
-     - 0.38 met
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row (bench)
-     - Run
-     - Limit
-     - ff_cold_rc_high
-     - fs_rc_low
-     - sf_rc_high
+     - ff_cold_1v98
+     - ss_hot_1v62
    * - fc_30 (response), Hz
-     - C
      - 19.5 to 40.5
-     - 24.64 met
-     - 39.05 met
-     - 22.81 met
+     - 21.87 to 23.15
+     - 33.98 to 36.09
+     - 33.96 to 36.05
+     - 21.88 to 23.17
    * - fc_120 (response), Hz
-     - C
      - 78 to 162
-     - 99.76 met
-     - 157.3 met
-     - 90.55 met
+     - 87.71 to 92.98
+     - 135.9 to 144.8
+     - 135.8 to 144.7
+     - 87.81 to 93.10
    * - fc_ratio (response)
-     - C
      - 3.84 to 4.16
-     - 4.049 met
-     - 4.029 met
-     - 3.970 met
-   * - fc_30_cm_shift (response), Hz
-     - C
-     - 19.5 to 40.5
-     - 24.45 met
-     - 39.31 met
-     - 22.59 met
-   * - fc_120_cm_shift (response), Hz
-     - C
-     - 78 to 162
-     - 99.15 met
-     - 157.3 met
-     - 89.73 met
-   * - bias_vtune_30 (bias), mV, stretch
-     - C
+     - 4.011 to 4.016
+     - 3.999 to 4.012
+     - 3.998 to 4.013
+     - 4.013 to 4.018
+   * - l2_error (impulse), %
+     - at most 15
+     - 7.56
+     - 8.69
+     - 8.68
+     - 7.54
+   * - startup (startup), ms
+     - at most 50
+     - 30.11
+     - 38.71
+     - 30.01
+     - 28.96
+   * - thd_100mvpp (thd), dB
+     - at most -36
+     - -75.59
+     - -75.18
+     - -75.72
+     - -78.06
+   * - thd_150mvpp (thd), dB, stretch
+     - at most -40
+     - -69.04
+     - -67.62
+     - -67.75
+     - -72.83
+   * - supply_30 and supply_120 (supply), nA
+     - 220 and 520
+     - 178.6 and 414.0
+     - 204.4 and 483.5
+     - 204.4 and 483.5
+     - 178.6 and 414.0
+   * - cmfb_stability (stability), deg
+     - at least 45
+     - 48.93
+     - 50.55
+     - 49.10
+     - 50.49
+   * - servo_stability (stability), %
+     - at most 20
+     - 0.033
+     - 0.010
+     - 0.009
+     - 0.019
+   * - regulation_stability (stability), %, out of reach
+     - at most 20
+     - 38.58 missed
+     - 41.73 missed
+     - 34.76 missed
+     - 45.06 missed
+   * - regulation_phase_margin (cell_pm), deg
+     - at least 45
+     - 58.98
+     - 57.94
+     - 59.14
+     - 56.59
+   * - cell_m4_on (cell_loop), nA
+     - at least 0.1
+     - 1.553
+     - 1.314
+     - 1.556
+     - 1.316
+   * - cell_rout (cell_rout), Gohm
+     - at least 400
+     - 910.9
+     - 1260
+     - 860.3
+     - 874.8
+   * - bias_vtune_30 and bias_vtune_120 (bias), mV, stretch
      - at most 200
-     - 17.3 met
-     - 29.6 met
-     - 15.4 met
-   * - bias_vtune_120 (bias), mV, stretch
-     - C
-     - at most 200
-     - 94.8 met
-     - 157.1 met
-     - 80.8 met
+     - 15.3 and 82.4
+     - 27.1 and 146.7
+     - 19.7 and 111.5
+     - 23.2 and 110.0
 
-Every run of every bench finished and gave its figures, so no cell of the
-tables is a failed run. The limits of the response rows are those of the
-locked rows at the sign-off corners.
+Bench offset ran two mismatch samples at each of these crossings. Their
+centre-frequency ratios read 3.952 to 4.094 (ss_cold_1v98), 3.953 to 4.048
+(ff_hot_1v62), 3.952 to 4.064 (ff_cold_1v98) and 3.961 to 4.081
+(ss_hot_1v62), inside 3.84 to 4.16, and their output offsets 2.7 to 7.0 mV.
+Two samples say nothing of a sigma, so the mismatch rows stand on the 30
+samples at tt in CI. Bench cell_gm ran only its two mismatch samples here
+(no row reads it, so its nominal run is not made), and their figures are
+not used.
 
-The servo step moves VTUNE past its final value by 8.3 to 10.4 % on the
-30 Hz range at ss_cold_1v98, ff_rc_high and sf, and by less than 0.05 % at
-every other corner and on every 120 Hz run. With the 40 pF integrator of
-commit 96dd663 the same corners read at most 3.2 %. fs_rc_low sits 3 %
-below the top of the 30 Hz window with the input common mode 50 mV high,
-close to ff_hot of the sign-off corners.
+Every row is met at these crossings but regulation_stability, which is out
+of reach as defined and misses the same way at the sign-off corners. The
+spread of the centre frequency over all four crossings and their
+temperature and common-mode variants is 21.87 to 36.09 Hz and 87.71 to
+144.8 Hz, at least 11.9 % inside each window.
 
-Bench ``cell_gm`` ran at the four corners of the first group without error,
-but no row reads it, so it has no line in the table. It sweeps its own
-temperature (0, 27 and 70 C) and holds the drains with ideal sources, so
-the crossing of supply and temperature does not reach it. The effective Δ
-of both cells is 1.000 within 0.07 %, and the largest cell's gm at 100 mV
-over that at 25 mV is 3.75 to 3.82.
+Other crossings
+---------------
 
-The bias bench puts VTUNE on the 120 Hz range at 167.3 mV at ff_hot_1v62,
-33 mV below the 200 mV where the input devices leave triode. The ratio of
-the two VTUNE values is 4.86 to 5.59 at the first four corners.
+Of the other crossings, only ff_cold_rc_high had finished when this page
+was written. Its bench stability was ended by signoff with exit code -9
+while the machine also ran the clean-clone CI, so its three rows have no
+figure there. The table is the one that ``aal/crossings.py`` writes from
+that run's ``values.csv``.
+
+.. code-block:: text
+
+   row                        limit                  ff_cold_rc_high  unit
+   bias_vtune_30              at most 200 (stretch)  15.22            mV
+   bias_vtune_120             at most 200 (stretch)  84.01            mV
+   cell_regulation_overshoot  at most 20 (stretch)   0.3788           %
+   cell_rout                  at least 400           1247             Gohm
+   cell_m4_on                 at least 0.1           1.556            nA
+   regulation_phase_margin    at least 45            58.63            deg
+   fc_30_cm_shift             19.5 to 40.5           22.13            Hz
+   fc_120_cm_shift            78 to 162              88.93            Hz
+   fc_ratio                   3.84 to 4.16           4.02
+   fc_30                      19.5 to 40.5           22.13            Hz
+   fc_120                     78 to 162              88.96            Hz
+   fc_ratio_temperature       3.84 to 4.16           4.02
+   fc_30_temperature          19.5 to 40.5           20.75            Hz
+   fc_120_temperature         78 to 162              83.33            Hz
+   cmfb_stability             at least 45            failed           deg
+   servo_stability            at most 20             failed           %
+   regulation_stability       at most 20             failed           %
+
+Not run on this cut: ss_rc_low, ff_rc_high, sf, fs, fs_rc_low and
+sf_rc_high (their runs had not finished or not started), the stability
+bench at ff_cold_rc_high, and ``make spread`` at ss_cold and ff_hot. Their
+last figures are those of commit 837e9b3, which no longer describe the
+design, so they are not repeated here.
+
+Note that fc_30_temperature at ff_cold_rc_high, 70 C (fast transistors
+with high passives) reads 20.75 Hz, the lowest of every run of this cut
+and 6.4 % inside the window.
 
 Range changes
 -------------
+
+The range changes and the mismatch samples of the impulse response below
+were run on commit 837e9b3 of the second cut and were not run again on this
+cut.
 
 ``make range_changes`` runs ``benches/range_changes.sp`` at tt. The filter
 starts from the operating point of the 30 Hz range, the range pin goes to
