@@ -571,6 +571,52 @@ Strings of different widths drift apart
    Every node capacitor then grew by 6.5 % to put the spread's geometric
    middle on the windows' middles.
 
+Spread of the centre frequency by source
+   The two ends of the spread are slow transistors at 70 C with high
+   passives and fast ones at 0 C with low passives. The table splits the
+   30 Hz range's centre frequency at each end, relative to tt at 27 C
+   (27.86 Hz, transistor response of bench ``model`` at tt). R1, the MIM
+   and a unit string's gate capacitance come from bench ``spread`` at
+   ss_cold and ff_hot with the temperature set (``make spread``, export of
+   commit a69c5d9), the node capacitance is taken as 70 % MIM and 30 % gate
+   and load, the nodes' mean share in ``tables/ladder.csv``, and the
+   measured figures from bench ``response`` at ss_hot_1v62 and
+   ff_cold_1v98 of ``make crossings`` (same export, schematic with the
+   extracted core). The bias's drift is what is left of the measured
+   figure, so it also holds the replica's tracking of the cells and any
+   error of the 70/30 split.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Source
+        - ss, 70 C, high passives
+        - ff, 0 C, low passives
+      * - R1 (22.54 and 17.40 against 19.99 Mohm)
+        - 0.887
+        - 1.148
+      * - MIM (2.252 and 1.784 against 2.012 fF/um\ :sup:`2`)
+        - 0.923
+        - 1.086
+      * - gate share (425.0 and 435.2 against 429.6 fF a unit string)
+        - 1.003
+        - 0.996
+      * - input common mode, vcm ± 50 mV
+        - ± 0.02 %
+        - ± 0.04 %
+      * - bias drift and the rest
+        - 0.957
+        - 1.042
+      * - measured (21.88 and 36.05 Hz)
+        - 0.785
+        - 1.294
+
+   The gates hold their capacitance within 1.3 %, because the input common
+   mode follows the threshold (V\ :sub:`SG` 0.79 and 0.68 V against
+   0.74 V), so their share of the nodes is not a lever. R1's temperature
+   coefficient (+2.4 % from 27 to 70 C at tt) adds to its process spread at
+   the slow end, which is why ss at 70 C and not at 0 C is the bottom.
+
 A second operating point at ff, 0 C
    With guesses fitted only at the three sign-off corners, the operating
    point at ff, 0 C, 1.98 V on the 120 Hz range reached a state with
