@@ -1250,3 +1250,9 @@ Bench times
    bench without its guesses (13.5 to 8.8 minutes) and the thd transient
    over four periods in place of six (15.6 to 9.7 minutes) account for the
    difference, while the fault whose patch had failed there added its runs.
+
+   A clean-clone run of commit 7ceb823 made beside ``make crossings`` lost
+   about 20 ngspice runs of benches offset, supply, stability and thd to
+   SIGKILL (exit code -9) at one moment, most likely the memory of some
+   twenty whole-filter simulations at once, and took 160 CPU minutes. CI
+   must run alone, and its figures come from a run made alone.
