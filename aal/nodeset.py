@@ -94,12 +94,14 @@ RANGE_STEP = "alterparam range_sel=1\nreset\n"
 FIXTURE = os.path.join(ROOT, "benches", "fixture.spice")
 GUESSES = ".include benches/nodeset.spice"
 
-# Every solve of the 30 Hz range starts from no guesses. Started from the
+# The first solve of each condition starts from no guesses. Started from the
 # guesses of the sign-off corners, the 120 Hz range at ff, 0 C, 1.98 V
 # converged by gmin stepping to a second operating point, with R1's top 0.57 V
-# high. The 120 Hz range starts from the 30 Hz range's solution at the same
-# condition, because from nothing it fell into a state with almost no
-# current in R1 at tt, 1.98 V (8 mV across it).
+# high. From nothing, either range can also fall into a state with little
+# current in R1 (8 mV across it on the 120 Hz range at tt, 1.98 V, 17 mV on
+# the 30 Hz range at ss, 70 C, 1.98 V). So the 120 Hz range starts from the
+# 30 Hz range's solution, and the 30 Hz range is solved again from the 120 Hz
+# one; each had converged to the working state from the other's wrong one.
 V_R_RANGE = (0.05, 0.2)
 VTUNE_RATIO_RANGE = (3.5, 7.0)
 
