@@ -6,7 +6,7 @@ CORNERS := tt ss ff
 BENCH ?= response
 CORNER ?= tt
 
-.PHONY: all tables synth bench plots test signoff clean layout crossings spread range_changes l2_mismatch results model model_thd \
+.PHONY: all tables synth bench plots test signoff clean layout crossings spread range_changes l2_mismatch results model model_thd power_up \
 	model_pulses model_range_change
 
 all: test
@@ -80,6 +80,17 @@ range_changes:
 # Outside CI: the impulse response of five mismatch samples on both ranges at tt
 l2_mismatch:
 	signoff sim $(CROSSINGS) impulse --corner tt --out build/l2_mismatch -j $(JOBS)
+
+# Outside CI: power-up from 0 V with ibias rising with the supply, at 10 us,
+# 1 ms and 10 ms ramps and the input common mode at vcm and vcm +- 50 mV, at
+# the three corners, then the impulse response. Failures are kept; the table is
+# build/power_up/spec/table.md and the log build/power_up.log
+POWER_UP_JOBS ?= 6
+power_up: layout
+	mkdir -p build
+	signoff sim benches/power_up.toml power_up --corner tt,ss_cold,ff_hot \
+	    --out build/power_up -j $(POWER_UP_JOBS) > build/power_up.log 2>&1 || true
+	cat build/power_up.log
 
 # Verilog-A model, compiled by OpenVAF; the bench "model" compiles its own copy
 model:

@@ -57,9 +57,11 @@ TEMP_ENDS = (0.0, 70.0)
 PROCESS_SHIFT = "sw_vth0_sky130_fd_pr__nfet_01v8"
 PROCESS_STEP = 0.015
 
-# deck-side names of the guesses' variables
+# deck-side names of the guesses' variables. Every guess is scaled by guess_on,
+# because a transient with uic starts each node at its nodeset value, not at
+# 0 V: a power-up deck sets guess_on to 0 before its uic run.
 PARAMETERS = f"""\
-.param guess_temp=27
+.param guess_on=1 guess_temp=27
 .param guess_dv={{vdd-{VDD_TYPICAL:g}}} guess_dt={{guess_temp-{TEMP_TYPICAL:g}}}
 .param guess_x={{max(-1, min(1, {PROCESS_SHIFT}/{PROCESS_STEP:g}))}}
 .param guess_tt={{1-guess_x*guess_x}} guess_ss={{guess_x*(guess_x+1)/2}} guess_ff={{guess_x*(guess_x-1)/2}}"""
@@ -102,6 +104,8 @@ GUESSES = ".include benches/nodeset.spice"
 # the 30 Hz range at ss, 70 C, 1.98 V). So the 120 Hz range starts from the
 # 30 Hz range's solution, and the 30 Hz range is solved again from the 120 Hz
 # one; each had converged to the working state from the other's wrong one.
+# Where the second 30 Hz solve is not the working state and the first one is
+# (ff, 70 C, 1.98 V, with V_R 3.5 mV after the second), the first is kept.
 V_R_RANGE = (0.05, 0.2)
 VTUNE_RATIO_RANGE = (3.5, 7.0)
 
@@ -234,8 +238,8 @@ def nodesets(names, solves, prefix="", within=""):
         if not node.startswith(within) or any(
                 cell in node and "." in node.split(cell, 1)[1] for cell in DRAWN):
             continue
-        value = guess([(*solve[:4], solve[4][k]) for solve in solves])
-        lines.append(f".nodeset v({node[len(prefix):]})={value}")
+        value = guess([(*solve[:4], solve[4][k]) for solve in solves]).strip("{}")
+        lines.append(f".nodeset v({node[len(prefix):]})={{guess_on*({value})}}")
     if not lines:
         raise RuntimeError("the operating point holds no node voltages")
     return [PARAMETERS, *lines]
@@ -272,11 +276,20 @@ def solve(condition, workdir):
     run_deck(name, os.path.join(workdir, f"{name}.sp"), DECK.format(**fields, start="", step="", raw=raw))
     run_deck(name, os.path.join(workdir, f"{name}_120.sp"),
              DECK.format(**fields, start=start(raw), step=RANGE_STEP, raw=raw_120))
+    raw_30 = os.path.join(workdir, f"{name}_30.raw")
     run_deck(name, os.path.join(workdir, f"{name}_30.sp"),
-             DECK.format(**fields, start=start(raw_120), step="", raw=raw))
-    solved = [(process, vdd, temp, 0, *read_raw(raw)), (process, vdd, temp, 1, *read_raw(raw_120))]
-    check(name, solved)
-    return solved
+             DECK.format(**fields, start=start(raw_120), step="", raw=raw_30))
+    second = (process, vdd, temp, 1, *read_raw(raw_120))
+    # the 30 Hz range solved again from the 120 Hz state, or else its first solve
+    found = []
+    for first in (raw_30, raw):
+        solved = [(process, vdd, temp, 0, *read_raw(first)), second]
+        try:
+            check(name, solved)
+            return solved
+        except RuntimeError as error:
+            found.append(str(error))
+    raise RuntimeError("; ".join(found))
 
 
 def check(name, solved):

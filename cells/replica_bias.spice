@@ -392,6 +392,23 @@ xvbcm vbcm vbcm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58
 xvbcm_sink1 vbcm_mid vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvbcm_sink2 vbcm vbn vbcm_mid vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* vbcm start-up: vbcm carries the gates of the twelve cmfb tails, about 20 pF,
+* which its 0.5 nA diode alone pulls down from vdd at about 33 mV/ms. Meanwhile
+* the tails are off and the state nodes latch at the rails. While a copy of the
+* diode conducts under half of its current, a 20 nA path pulls vbcm down, as
+* the vbp start-up does for vbp
+xvbcm_copy vbcm_ready vbcm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.25 nA, half the diode current: two series w=0.5 l=20 against the 0.5 nA master unit
+xvbcm_ready1 vbcm_ready_mid vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xvbcm_ready2 vbcm_ready vbn vbcm_ready_mid vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* inverter into an nfet switch, as in the vbp start-up
+xvbcm_wake vbcm_wake vbcm_ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xvbcm_wake_load1 vbcm_wake_mid vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvbcm_wake_load2 vbcm_wake vbn vbcm_wake_mid vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* short switch; the w=20 l=20 limit sets 20 nA, 40 times the diode current
+xvbcm_assist vbcm vbcm_wake vbcm_assist vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvbcm_assist_limit vbcm_assist vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+
 * 2 pF holds vtune_m through the charge that the range switches dump at each edge
 xvtune_hold vtune_m vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 

@@ -115,8 +115,8 @@ Layout
 ------
 
 The replica cell and the replica bias are drawn by ``layout/draw_core.py``.
-The replica cell covers 362 by 375 um (0.136 mm\ :sup:`2`) and the replica
-bias 449 by 351 um (0.158 mm\ :sup:`2`), as ``make layout`` prints them.
+The replica cell covers 364 by 463 um (0.169 mm\ :sup:`2`) and the replica
+bias 565 by 413 um (0.233 mm\ :sup:`2`), as ``make layout`` prints them.
 They are clean in Magic's and KLayout's DRC and match their schematics in
 netgen, and every whole-filter testbench simulates them from their
 extraction (capacitance only). The rest of the filter is simulated from its

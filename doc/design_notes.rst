@@ -141,16 +141,48 @@ Phase margin alone hides this loop
    still read 47 to 58° with the gain at that point down to -0.1 dB. At
    2.5 pF the gain there is at least 7.2 dB (ff_hot, 120 Hz).
 
-Start-up latch at ff_hot
-   After a supply ramp at ff_hot on the 120 Hz range the state common modes
-   lock into an alternating high and low pattern that relaxes slowly, through
-   the same positive coupling of neighbours, now far from linear. More cmfb
-   tail current did not clear it. The start-up bench shows the same at
-   ss_cold: after the ramp on range 1 the filter is outside 2 % at the end
-   of its 60 ms run at both ss_cold and ff_hot, while range 0 settles in
-   37 ms at every corner (``signoff run``, clean clone). It needs
-   common-mode cancellation in the cells or a limit on the common-mode
-   swing, and stands open in ``signoff/pending``.
+Start-up latch of the state common modes
+   The start-up bench read 16 to 47 ms at every corner while the filter, powered
+   up from 0 V, latched. With ``uic`` ngspice starts each node at its nodeset
+   value, not at 0 V (a two-node RC deck with a nodeset of 1 V starts at
+   0.99999 V), so every ramp of the bench began near the working state. The
+   nodesets are now scaled by ``guess_on``, which the start-up deck sets to 0
+   before its transients.
+
+   From 0 V (copies of the start-up deck in plain ngspice on the cells of
+   commit bb0b0ff, schematic with the extracted core, 10 us supply ramp,
+   ibias rising with the supply) the 120 Hz range was still outside 2 % at
+   51 ms at tt and ss_cold, with L2 errors of 19.7 % (tt) and 210 %
+   (ss_cold) for a pulse at 52 ms. At ff_hot with the inputs 50 mV above
+   vcm (1 ms ramp, ibias from t = 0) the state common modes were latched
+   until about 50 ms. Probes at ss_cold on the
+   120 Hz range showed the order: vbn settles at about 8 ms, vbp at 9 ms,
+   vbnc at 12 ms, and vbcm, the gate line of the twelve cmfb tails (about
+   20 pF), comes down from vdd at about 33 mV/ms for about 35 ms, because only
+   its 0.5 nA diode pulls it. Until then the cmfb tails are off and the state
+   nodes sit at the rails in an alternating pattern, odd nodes low and even
+   nodes high, held there by the common-mode coupling of neighbouring cells
+   (Neighbouring nodes in the common-mode loop). Once the tails conduct, each
+   node returns at about its tail current over its lead capacitors, 27 to
+   36 mV/ms with 0.09 nA tails.
+
+   The fix is in the bias: while a copy of the vbcm diode conducts under half
+   of the diode's current, a 20 nA path pulls vbcm down, as the vbp and vbnc
+   start-up paths do for their lines. The cmfb tails are five vbcm units in
+   series in place of eight (0.14 nA in place of 0.09 nA), which shortens the
+   return of a railed node. The cmfb loops keep at least 48.4 degrees and
+   3.87 dB of gain margin at the 180 degree crossing (bench ``stability``,
+   ff_hot, schematic with the extracted core).
+
+   Tried and not taken, each in a copy of the cells on the same power-up
+   (extracted core, 10 us ramp): class-AB cmfb tails that add current when a
+   node is far from vcm missed their ratio with short reference devices and
+   left x2 and x3 stuck high; with unit-matched comparators and a 20 times
+   sense copy they held a limit cycle of about 0.1 V with a 24 ms period at
+   ss_cold; with only the upward boost they wound vcmfb to 1 V while the
+   cascodes were still off. The vbcm assist alone read 42.3 ms at tt on the
+   120 Hz range, about 62 ms at ss_cold, and at ff_hot with the inputs 50 mV
+   above vcm it had not settled.
 
 Second cut
 ----------

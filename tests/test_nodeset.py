@@ -17,8 +17,8 @@ def test_raw_values_and_chain_nodes():
     names, values = nodeset.read_raw(CASE)
     assert names[1] == "v(xdut.xcore.x1p)" and values[1] == pytest.approx(1.0596)
     lines = nodeset.nodesets(names, one_corner(values))
-    assert ".nodeset v(vcm)=1.059" in lines
-    assert ".nodeset v(xdut.xcore.x1p)=1.0596" in lines
+    assert ".nodeset v(vcm)={guess_on*(1.059)}" in lines
+    assert ".nodeset v(xdut.xcore.x1p)={guess_on*(1.0596)}" in lines
     # branch currents and inner string nodes are left out
     assert not any("branch" in line or "a1_3" in line for line in lines)
 
@@ -26,8 +26,8 @@ def test_raw_values_and_chain_nodes():
 def test_core_names_drop_the_fixture_level():
     names, values = nodeset.read_raw(CASE)
     lines = nodeset.nodesets(names, one_corner(values), "xdut.", "xdut.xcore.")
-    assert ".nodeset v(xcore.x1p)=1.0596" in lines
-    assert ".nodeset v(xcore.xbias.vbp)=1.04" in lines
+    assert ".nodeset v(xcore.x1p)={guess_on*(1.0596)}" in lines
+    assert ".nodeset v(xcore.xbias.vbp)={guess_on*(1.04)}" in lines
     assert not any("vcmfb1" in line or "v(vcm)" in line for line in lines)
 
 
@@ -129,8 +129,18 @@ def test_kit_device_nodes_of_drawn_cells_are_left_out():
              "v(xdut.xcore.xdivider.xr_1.x0.rb)"]
     lines = nodeset.nodesets(names, one_corner([0.3, 0.9, 1.2]))
     assert lines[0] == nodeset.PARAMETERS
-    assert lines[1:] == [".nodeset v(xdut.xcore.xbias.shift)=0.3",
-                     ".nodeset v(xdut.xcore.xdivider.xr_1.x0.rb)=1.2"]
+    assert lines[1:] == [".nodeset v(xdut.xcore.xbias.shift)={guess_on*(0.3)}",
+                         ".nodeset v(xdut.xcore.xdivider.xr_1.x0.rb)={guess_on*(1.2)}"]
+
+
+def test_guesses_vanish_for_a_power_up():
+    # a uic transient starts every node at its nodeset, so guess_on=0 must zero each one
+    names, values = nodeset.read_raw(CASE)
+    for line in nodeset.nodesets(names, one_corner(values))[1:]:
+        expression = line.split("=", 1)[1]
+        assert expression.startswith("{guess_on*(") and expression.endswith(")}")
+        assert eval(expression.strip("{}"), {"guess_on": 0.0, "guess_dv": 0.1, "guess_dt": 5.0,
+                                            "range_sel": 1, "guess_tt": 1, "guess_ss": 0, "guess_ff": 0}) == 0
 
 
 def working(vtune_30, vtune_120, v_r=0.1):

@@ -51,7 +51,7 @@ The tests (pytest on the synthesis, the device tables and the impulse-response f
 make test
 ```
 
-`make tables` and `make synth` regenerate the device tables and the ladder sizes, `python3 -m aal.nodeset` the operating-point guesses of the benches (after any change to the cells), `make bench BENCH=impulse CORNER=tt` runs one bench at one corner, and `make plots` redraws the two plots of the results from fresh tt runs. `make crossings` and `make range_changes` run the long sweeps outside CI.
+`make tables` and `make synth` regenerate the device tables and the ladder sizes, `python3 -m aal.nodeset` the operating-point guesses of the benches (after any change to the cells), `make bench BENCH=impulse CORNER=tt` runs one bench at one corner, and `make plots` redraws the two plots of the results from fresh tt runs. `make crossings`, `make range_changes` and `make power_up` run the long sweeps outside CI; `make power_up` powers the filter up from 0 V with supply ramps of 10 us, 1 ms and 10 ms and the input common mode at vcm and vcm ± 50 mV, at tt, ss_cold and ff_hot.
 
 ## Sign-off
 
