@@ -174,6 +174,70 @@ Start-up latch of the state common modes
    3.87 dB of gain margin at the 180 degree crossing (bench ``stability``,
    ff_hot, schematic with the extracted core).
 
+   ``make power_up`` (benches/power_up.toml) powers the filter up from 0 V
+   with ibias rising with the supply and then fits the impulse response of a
+   pulse at 52 ms. Its runs on the cells and deck of commit bf0796c
+   (``signoff sim``, schematic with the extracted core), worse range:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Ramp
+        - Input common mode
+        - Start-up (ms)
+        - L2 error (%)
+      * - ss_cold
+        - 10 us
+        - vcm - 50 mV, vcm, vcm + 50 mV
+        - 33.07, 33.09, 33.14
+        - 7.58, 7.52, 7.29
+      * - ss_cold
+        - 1 ms
+        - vcm - 50 mV, vcm + 50 mV
+        - 33.62, 33.60
+        - 7.58, 7.26
+      * - ff_hot
+        - 10 us
+        - vcm - 50 mV, vcm, vcm + 50 mV
+        - 47.24, 46.17, 48.48
+        - 8.66, 8.83, 8.80
+      * - tt
+        - 10 us
+        - vcm - 50 mV, vcm, vcm + 50 mV
+        - not finished in 90 minutes
+        - not read
+      * - ff_hot
+        - 1 ms
+        - vcm + 50 mV
+        - not finished in 90 minutes
+        - not read
+      * - ss_cold
+        - 10 ms
+        - vcm
+        - not finished in 90 minutes
+        - not read
+
+   The other combinations of the target were not run (signoff/pending). The
+   120 Hz range settles at 31.9 to 37.4 ms in every run that finished. At
+   ff_hot the 30 Hz range is last, because of VTUNE: after a 1 ns supply
+   step (bench ``startup``, ff_hot) it falls from 31.6 mV at 10 ms to 5.1 mV
+   at 20 ms and then approaches its final 23.1 mV from below with a time
+   constant of about 8 ms, which puts it inside its 2 % at 50.4 ms, over the
+   50 ms of row startup (clean-clone run of commit bf0796c, and a plain
+   ngspice copy of its deck for the waveform).
+
+   The transient from 0 V is slow to simulate while vdd is below about
+   0.5 V: at tt ngspice takes steps of about 1 ns with some 20 Newton
+   iterations each (5 ns of the ramp took 15 s of analysis), so a 1 ms ramp
+   did not finish its first range in 45 minutes. ss_cold runs much faster
+   (a 1 ms ramp with both ranges and their impulse records in about
+   14 minutes); the cause of the difference was not found. Runs with itl4 =
+   100, Gear integration, gmin = 1e-12 or vntol = 1e-5 were stopped before
+   they reached 3 us of the ramp, so none of them was shown to help. Bench
+   ``startup`` therefore steps the supply from 0 V in 1 ns, and the ramps run
+   in ``make power_up``.
+
    Tried and not taken, each in a copy of the cells on the same power-up
    (extracted core, 10 us ramp): class-AB cmfb tails that add current when a
    node is far from vcm missed their ratio with short reference devices and

@@ -199,14 +199,12 @@ Findings
        common-mode coupling of neighbouring nodes stays, so the state
        common modes lock into an alternating pattern.
      - high
-     - Cancellation by copy sinks was analysed and not built, because it
-       lowers the coupling and the cmfb sinks' pull in the same proportion
-       (design notes, Common-mode coupling). The sinks on vcmfb stay small
-       and each cmfb loads vcmfb with 800 um\ :sup:`2` of gate.
-     - row startup at every corner, which counts a state common mode more
-       than 100 mV from vcm as unsettled. Both ranges now settle at every
-       corner, the worse within 16.1, 47.4 and 36.1 ms at tt, ss_cold and
-       ff_hot (clean-clone run of commit 837e9b3).
+     - The latch came from vbcm, which kept the cmfb tails off for about
+       35 ms after power-up. A 20 nA vbcm start-up path and 0.14 nA tails
+       fix it (design notes, Start-up latch of the state common modes).
+     - row startup from 0 V at every corner, which counts a state common
+       mode more than 100 mV from vcm as unsettled; ``make power_up`` for
+       slower ramps and the input common mode at vcm ± 50 mV.
 
 Review of the bias change
 -------------------------
