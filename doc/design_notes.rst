@@ -155,8 +155,8 @@ Start-up latch of the state common modes
    51 ms at tt and ss_cold, with L2 errors of 19.7 % (tt) and 210 %
    (ss_cold) for a pulse at 52 ms. At ff_hot with the inputs 50 mV above
    vcm (1 ms ramp, ibias from t = 0) the state common modes were latched
-   until about 50 ms. Probes at ss_cold on the
-   120 Hz range showed the order: vbn settles at about 8 ms, vbp at 9 ms,
+   until about 50 ms. Probes at ss_cold on the 120 Hz range showed the
+   order: vbn settles at about 8 ms, vbp at 9 ms,
    vbnc at 12 ms, and vbcm, the gate line of the twelve cmfb tails (about
    20 pF), comes down from vdd at about 33 mV/ms for about 35 ms, because only
    its 0.5 nA diode pulls it. Until then the cmfb tails are off and the state
@@ -170,9 +170,11 @@ Start-up latch of the state common modes
    of the diode's current, a 20 nA path pulls vbcm down, as the vbp and vbnc
    start-up paths do for their lines. The cmfb tails are five vbcm units in
    series in place of eight (0.14 nA in place of 0.09 nA), which shortens the
-   return of a railed node. The cmfb loops keep at least 48.4 degrees and
-   3.87 dB of gain margin at the 180 degree crossing (bench ``stability``,
-   ff_hot, schematic with the extracted core).
+   return of a railed node. The cmfb loops keep 49.2, 48.7 and 48.4 degrees
+   of phase margin at tt, ss_cold and ff_hot, and at least 8.78, 10.96 and
+   3.87 dB of loop gain where the phase crosses 180 degrees (bench
+   ``stability``, clean-clone run of commit bf0796c, schematic with the
+   extracted core).
 
    ``make power_up`` (benches/power_up.toml) powers the filter up from 0 V
    with ibias rising with the supply and then fits the impulse response of a

@@ -204,7 +204,9 @@ Findings
        fix it (design notes, Start-up latch of the state common modes).
      - row startup from 0 V at every corner, which counts a state common
        mode more than 100 mV from vcm as unsettled; ``make power_up`` for
-       slower ramps and the input common mode at vcm ± 50 mV.
+       slower ramps and the input common mode at vcm ± 50 mV. Start-up still
+       reads 50.42 ms at ff_hot, from VTUNE on the 30 Hz range
+       (``signoff/pending``).
 
 Review of the bias change
 -------------------------
