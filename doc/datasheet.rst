@@ -109,10 +109,12 @@ every node at 0 V at the start. The table's start-up figures (16.1, 47.36
 and 36.13 ms) are the second cut's, read after a 1 ms ramp with the inputs
 exactly at vcm, and that bench started its nodes near the working state,
 not at 0 V; they do not hold for this circuit. In the clean-clone run of
-commit bf0796c, with the supply stepped from 0 V in 1 ns and ibias present,
+commit bf0796c (bench ``startup``, schematic with the extracted core), with
+the supply stepped from 0 V in 1 ns and ibias present,
 start-up takes 34.8 ms at tt, 33.1 ms at ss_cold (41.2 ms at 1.98 V) and
 50.4 ms at ff_hot (35.7 ms at 1.62 V), where the 30 Hz range is 0.4 ms over
-the 50 ms limit. With ibias rising with the supply, ``make power_up`` read
+the 50 ms limit. With ibias rising with the supply, ``make power_up`` on the
+cells of commit bf0796c (schematic with the extracted core) read
 33.1 to 33.6 ms at ss_cold for 10 us and 1 ms ramps and 46.2 to 48.5 ms at
 ff_hot for 10 us ramps, with the input common mode at vcm and vcm ± 50 mV.
 Ramps of 1 ms at tt and ff_hot and of 10 ms were not simulated to the end,

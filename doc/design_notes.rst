@@ -142,8 +142,8 @@ Phase margin alone hides this loop
    2.5 pF the gain there is at least 7.2 dB (ff_hot, 120 Hz).
 
 Start-up latch of the state common modes
-   The start-up bench read 16 to 47 ms at every corner while the filter, powered
-   up from 0 V, latched. With ``uic`` ngspice starts each node at its nodeset
+   The start-up bench read 16 to 47 ms at every corner (clean-clone run of
+   commit 837e9b3) while the filter, powered up from 0 V, latched. With ``uic`` ngspice starts each node at its nodeset
    value, not at 0 V (a two-node RC deck with a nodeset of 1 V starts at
    0.99999 V), so every ramp of the bench began near the working state. The
    nodesets are now scaled by ``guess_on``, which the start-up deck sets to 0
