@@ -11,7 +11,10 @@ aalwaveletfilter start-up from 0 V and a supply ramp on each range
 * of the ramp, in place of 10 nA from t = 0. record=1 adds a differential
 * input pulse at pulse_at, after the settling window, and writes each range's
 * impulse record for the L2 fit.
-.param ramp=1n cm_offset=0 ibias_ramp=0 record=0
+* max_step: the transient's largest time step. step_check=1 runs only the
+* 30 Hz range, once at max_step and once at half of it, and prints the two
+* start-up times and their difference, step_shift_ms, in place of settle_ms.
+.param ramp=1n cm_offset=0 ibias_ramp=0 record=0 max_step=50u step_check=0
 .param pulse_at=52m pulse_width=1m pulse_amplitude=0.1
 vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 iramp vdd ibias dc 0 pwl(0 {-10n*ibias_ramp} {ramp} 0)
@@ -22,6 +25,8 @@ vsig sig 0 dc 0 pwl(0 0 {pulse_at} 0 {pulse_at + 10u} {pulse_amplitude*record}
 bsrcp srcp 0 v = v(vcm) + {cm_offset} + v(sig) / 2
 bsrcn srcn 0 v = v(vcm) + {cm_offset} - v(sig) / 2
 vrecord recording 0 dc {record}
+vmax_step max_step 0 dc {max_step}
+vstep_check step_check 0 dc {step_check}
 
 .control
 * guesses for the run's temperature, which reaches a deck only through its models
@@ -33,7 +38,15 @@ end
 * centre frequency. VTUNE is taken from vdd, so that its 2 % is 0.5 mV on the
 * 30 Hz range rather than 36 mV of a node voltage
 * the range by its pin; the reset also picks the nodesets of that range
-foreach r 1 0
+let check = @vstep_check[dc]
+if check eq 1
+  set ranges = ( 0 )
+  set runs = ( 0 2 )
+else
+  set ranges = ( 1 0 )
+  set runs = ( 1 0 )
+end
+foreach r $ranges
   alterparam range_sel=$r
   alterparam guess_on=1
   reset
@@ -55,9 +68,16 @@ foreach r 1 0
   end
 end
 
+let step = @vmax_step[dc]
+set max_step = "$&step"
 set settle = 0
-foreach run 1 0
-  alterparam range_sel=$run
+* run 2 is the 30 Hz range again at half the step
+foreach run $runs
+  if $run eq 1
+    alterparam range_sel=1
+  else
+    alterparam range_sel=0
+  end
   * a transient with uic starts each node at its nodeset, so the guesses go
   * to zero and every node starts at 0 V, as in an unpowered chip
   alterparam guess_on=0
@@ -87,7 +107,12 @@ foreach run 1 0
   else
     let stop = 51m
   end
-  tran 50u $&stop 0 50u uic
+  if $run eq 2
+    let step = $max_step / 2
+  else
+    let step = $max_step
+  end
+  tran $&step $&stop 0 $&step uic
   set tplot = $curplot
   let vt = v(vdd) - v(xdut.xcore.vtune_sel)
   let vcm = v(vcm)
@@ -112,9 +137,15 @@ foreach run 1 0
     let out = out + (abs($signal - vcm) gt 0.1)
   end
   let late = 1000 * vecmax(time * (out gt 0) * window)
-  echo "settle_up_ms_range$run = $&late"
-  if late gt $settle
-    set settle = "$&late"
+  if $run eq 2
+    let shift = abs(late - $settle)
+    echo "settle_ms_half_step = $&late"
+    echo "step_shift_ms = $&shift"
+  else
+    echo "settle_up_ms_range$run = $&late"
+    if late gt $settle
+      set settle = "$&late"
+    end
   end
 
   * the impulse record from 0.5 ms before the pulse, as bench impulse writes it
@@ -136,6 +167,10 @@ foreach run 1 0
     end
   end
 end
-echo "settle_ms = $settle"
+if check eq 1
+  echo "settle_ms_step = $settle"
+else
+  echo "settle_ms = $settle"
+end
 .endc
 .end
