@@ -14,7 +14,12 @@ aalwaveletfilter start-up from 0 V and a supply ramp on each range
 * max_step: the transient's largest time step. step_check=1 runs only the
 * 30 Hz range, once at max_step and once at half of it, and prints the two
 * start-up times and their difference, step_shift_ms, in place of settle_ms.
-.param ramp=1n cm_offset=0 ibias_ramp=0 record=0 max_step=50u step_check=0
+.param ramp=1n cm_offset=0 ibias_ramp=0 record=0 max_step=20u step_check=0
+* VTUNE's 2 % band is 0.46 mV on the 30 Hz range at ff_hot, on a node near
+* vdd, where ngspice's default reltol of 1e-3 allows about 2 mV and the
+* start-up time then moves by milliseconds with the time step. With 1e-4 it
+* moves by under 0.1 ms from 20 to 10 us steps (row startup_step).
+.option reltol=1e-4
 .param pulse_at=52m pulse_width=1m pulse_amplitude=0.1
 vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 iramp vdd ibias dc 0 pwl(0 {-10n*ibias_ramp} {ramp} 0)
@@ -89,12 +94,6 @@ foreach run $runs
     set first = $final0
     alterparam pulse_width=1m
     set record_ms = 120
-    * On this range ngspice's default trtol of 7 takes long steps that need
-    * about 19 Newton iterations each, and read the settling 2.4 ms late
-    * against a run at reltol 1e-4, trtol 1 and 10 us steps. With trtol 1 the
-    * figure is within 0.3 ms of that run and costs about 40 % less. The 120 Hz
-    * ramp keeps the default, where trtol 1 takes three times as long.
-    option trtol=1
   end
   reset
   * a save list does not outlast a reset

@@ -225,9 +225,12 @@ Start-up latch of the state common modes
    ff_hot the 30 Hz range is last, because of VTUNE: after a 1 ns supply
    step (bench ``startup``, ff_hot) it falls from 31.6 mV at 10 ms to 5.1 mV
    at 20 ms and then approaches its final 23.1 mV from below with a time
-   constant of about 8 ms, which puts it inside its 2 % at 50.4 ms, over the
-   50 ms of row startup (clean-clone run of commit bf0796c, and a plain
-   ngspice copy of its deck for the waveform).
+   constant of about 8 ms (a plain ngspice copy of the deck of the
+   clean-clone run of commit bf0796c). When it enters its 2 % band depends
+   on the simulator's tolerance (Benches, "Start-up time read finer than
+   the simulator's tolerance"). The runs in the table used the deck's
+   former 50 us largest step and ngspice's default reltol, and were not
+   run again with the present deck.
 
    The transient from 0 V is slow to simulate while vdd is below about
    0.5 V: at tt ngspice takes steps of about 1 ns with some 20 Newton
@@ -1050,13 +1053,28 @@ Start-up and range changes are slow to simulate
    the whole filter are left to a run outside CI, which is listed in
    ``signoff/pending``; the bias blocks alone settle them in 4 to 18 ms.
 
-Truncation error on the 30 Hz ramp
-   With ngspice's default trtol of 7 the supply ramp on the 30 Hz range took
-   long steps of about 19 Newton iterations each, and read 36.74 ms against
-   34.33 ms for a tight run (reltol 1e-4, trtol 1, 10 us steps, first cut,
-   tt). The start-up deck sets trtol = 1 for that ramp, which reads 34.05 ms
-   in less CPU time. On the 120 Hz ramp trtol = 1 was three times slower,
-   so that ramp keeps the default.
+Start-up time read finer than the simulator's tolerance
+   Bench ``startup`` read 50.42 ms at ff_hot on the 30 Hz range, over the
+   50 ms of row startup (clean-clone run of commit bf0796c, schematic with
+   the extracted core). On that range VTUNE settles last: it approaches its
+   final 23.1 mV from below with a time constant of about 8 ms, and its 2 %
+   band is 0.46 mV on a node near vdd, where ngspice's default reltol of
+   1e-3 allows about 2 mV. The figure then followed the numerics, not the
+   circuit: with the deck's 50 us largest step it read 50.42 ms, and
+   45.04 ms once two sources were added to the deck; over steps of 50, 25,
+   20, 10 and 5 us it read 45.04, 46.95, 44.78, 43.84 and 44.74 ms
+   (``signoff sim`` and plain ngspice copies of its decks, cells of commit
+   e36857b, schematic with the extracted core). An earlier fix, trtol = 1 on
+   that ramp, had been checked against a single tighter run on the first
+   cut and hid this; at reltol 1e-4 it gives the same figure as the default
+   to the printed digit and is gone.
+
+   The deck now sets reltol = 1e-4 and 20 us steps. At ff_hot the 30 Hz
+   range reads 44.14 ms at 20 us and 44.17 ms at 10 us, and 44.32 ms on the
+   deck without the two sources; both ranges together took 11.3 minutes of
+   plain ngspice. Row startup_step runs the 30 Hz range at the deck's step
+   and at half of it at ff_hot and holds the difference to 1 ms; on the
+   deck with 50 us steps and the default reltol it read 1.91 ms.
 
 Bias blocks without their load
    The bias blocks alone, without the gates of the cells on their lines,
