@@ -80,51 +80,48 @@ The sign-off corners are tt (1.8 V, 27 C), ss_cold (slow transistors,
 Performance
 -----------
 
-The table below is from the second cut (clean-clone run of commit 837e9b3)
-and does not hold for this circuit; it is written again by ``make results``
-once start-up meets its row at every corner. Each corner column holds the
-value nearest the limit over that corner's runs, which includes the input
-common mode at vcm ± 50 mV where a row asks for it. Mismatch rows give
-their statistic over 30 fixed-seed samples at tt, and the fc_30_mismatch
-and fc_120_mismatch rows the sample nearest the window's edge. "schematic"
-marks a bench in which at least one cell runs from its schematic. Every
-bench that uses the replica cell or the replica bias simulates them from
-their extraction, and "extracted" marks core_gm_ratio, which runs on the
-drawn core alone.
+The table below is from the clean-clone ``.ci/run`` of commit 73017fe,
+written by ``make results`` from that run's ``spec/values.csv``. Each
+corner column holds the value nearest the limit over that corner's runs,
+which includes the input common mode at vcm ± 50 mV where a row asks for
+it. Mismatch rows give their statistic over 30 fixed-seed samples at tt,
+and the fc_30_mismatch and fc_120_mismatch rows the sample nearest the
+window's edge. "schematic" marks a bench in which at least one cell runs
+from its schematic. Every bench that uses the replica cell or the replica
+bias simulates them from their extraction, and "extracted" marks
+core_gm_ratio, which runs on the drawn core alone.
 
-In the clean-clone ``.ci/run`` of commit bf0796c (bench ``supply``,
-schematic with the extracted core) the filter draws 188.8 nA on the 30 Hz
-range at 1.8 V and 27 C (tt), which is 340 nW against the 400 nW of the
-specification. At ff it draws 205.2 nA on that range and 484.5 nA on the
-120 Hz range, within the limits of 220 and 520 nA. The 30 Hz figure is above
-the 200 nA that the plan budgets at 1.8 V and 27 C. Of it the stacks take
-87.9 nA and vcgen 41.9 nA.
+In the same run (bench ``supply``, schematic with the extracted core) the
+filter draws 188.8 nA on the 30 Hz range at 1.8 V and 27 C (tt), which is
+340 nW against the 400 nW of the specification. At ff it draws 205.2 nA on
+that range and 484.5 nA on the 120 Hz range, within the limits of 220 and
+520 nA. The 30 Hz figure is above the 200 nA that the plan budgets at 1.8 V
+and 27 C. Of it the stacks take 87.9 nA and vcgen 41.9 nA.
 
 .. include:: results.rst
 
 Start-up is the time from the start of the supply ramp until VTUNE, vcm and
 every integrator common mode are within 2 % of their final values and every
 state common mode is within 100 mV of vcm, worse of the two ranges, with
-every node at 0 V at the start. The table's start-up figures (16.1, 47.36
-and 36.13 ms) are the second cut's, read after a 1 ms ramp with the inputs
-exactly at vcm, and that bench started its nodes near the working state,
-not at 0 V; they do not hold for this circuit. In the clean-clone run of
-commit bf0796c (bench ``startup``, schematic with the extracted core), with
-the supply stepped from 0 V in 1 ns and ibias present,
-start-up takes 34.8 ms at tt, 33.1 ms at ss_cold (41.2 ms at 1.98 V) and
-50.4 ms at ff_hot (35.7 ms at 1.62 V), where the 30 Hz range is 0.4 ms over
-the 50 ms limit. With ibias rising with the supply, ``make power_up`` on the
-cells of commit bf0796c (schematic with the extracted core) read
-33.1 to 33.6 ms at ss_cold for 10 us and 1 ms ramps and 46.2 to 48.5 ms at
-ff_hot for 10 us ramps, with the input common mode at vcm and vcm ± 50 mV.
-Ramps of 1 ms at tt and ff_hot and of 10 ms were not simulated to the end,
-so the figure holds for the 10 us and 1 ms ramps named here alone.
+every node at 0 V at the start. The table's start-up figures come from the
+supply stepped from 0 V in 1 ns with ibias present (bench ``startup`` of
+the same run, schematic with the extracted core): 34.76 ms at tt,
+33.05 ms at ss_cold (41.22 ms at 1.98 V) and 44.14 ms at ff_hot (35.62 ms
+at 1.62 V). At ff_hot the 30 Hz range settles last, on VTUNE, and the
+120 Hz range by 37.21 ms. Halving the bench's 20 us time step moves the ff_hot figure by
+0.026 ms (row startup_step). With ibias rising with the supply,
+``make power_up`` on the cells of commit bf0796c read 33.1 to 33.6 ms at
+ss_cold for 10 us and 1 ms ramps and 46.2 to 48.5 ms at ff_hot for 10 us
+ramps, with the input common mode at vcm and vcm ± 50 mV; those runs used
+the bench's former 50 us step and ngspice's default reltol, which move the
+ff_hot figure by milliseconds, and were not run again. Ramps of 1 ms at tt
+and ff_hot and of 10 ms were not simulated to the end.
 
 Curves
 ------
 
 The curves come from ``make plots``, which runs benches ``response`` and
-``impulse`` at tt on the same commit (schematic, with the extracted core).
+``impulse`` at tt on commit 73017fe (schematic, with the extracted core).
 The impulse plot compares the output with H(s) at the best-fit time scale
 and gain.
 
@@ -148,26 +145,21 @@ schematic with estimated wire loads.
 Open items
 ----------
 
-Two rows of the specification, regulation_stability and start-up (rows
-startup and startup_supply), and the project's row fc_ratio_mismatch are
-not met. They stand in ``signoff/pending`` with their reasons and the
-attempts made.
-
-startup and startup_supply
-   After a 1 ns supply step from 0 V at ff_hot the 30 Hz range is within
-   its 2 % at 50.4 ms, against 50 ms. The 120 Hz range settles at 37.2 ms
-   and the state common modes no longer latch; see Start-up above for the
-   ramps that were run and those that were not.
+One row of the specification, regulation_stability, and the project's row
+fc_ratio_mismatch are not met. They stand in ``signoff/pending`` with
+their reasons and the attempts made.
 
 fc_ratio_mismatch
    The ratio of the centre frequencies spreads by 1.665 % sigma over mean in
-   30 mismatch samples at tt, against 1.3 %.
+   30 mismatch samples at tt, against 1.3 % (bench ``offset``, clean-clone
+   run of commit 73017fe).
 
 regulation_stability
    After the 100 us input ramp of the stability bench the drain of cell b2
-   or b4 swings 37.5 to 55.4 % past its final value on the 120 Hz range,
-   against 20 %. A 1 mV step of vc overshoots by under 1 %, so the drain
-   loops themselves are damped. The swing is the loop giving back, after
+   or b4 swings 35.8 to 55.4 % past its final value on the 120 Hz range,
+   against 20 % (bench ``stability``, clean-clone run of commit 73017fe).
+   A 1 mV step of vc overshoots by under 1 %, so the drain loops
+   themselves are damped. The swing is the loop giving back, after
    the ramp, the gate-drain feedthrough of the input strings that it
    integrated during the ramp, and it grows as the input edge slows.
 

@@ -7,7 +7,7 @@ reported only faults they could show with a concrete case. A second reading
 of the plan and the specification later added two cases (R1 and R2 below),
 and the plan of the second cut was reviewed in the same way (S1 to S5),
 and the second cut itself by running it where its corners do not reach
-(T1 to T8).
+(T1 to T8, and T9, the start-up bench read at two time steps).
 The table keeps each finding with the fix taken and the test, bench or
 signoff row that covers it. Rows and benches named here are those of
 ``signoff/aalwaveletfilter.toml``.
@@ -204,9 +204,7 @@ Findings
        fix it (design notes, Start-up latch of the state common modes).
      - row startup from 0 V at every corner, which counts a state common
        mode more than 100 mV from vcm as unsettled; ``make power_up`` for
-       slower ramps and the input common mode at vcm ± 50 mV. Start-up still
-       reads 50.42 ms at ff_hot, from VTUNE on the 30 Hz range
-       (``signoff/pending``).
+       slower ramps and the input common mode at vcm ± 50 mV
 
 Review of the bias change
 -------------------------
@@ -372,3 +370,9 @@ each of them now:
        and supply benches at ss, 0 C, 1.98 V; ff, 70 C, 1.62 V; ff, 0 C,
        1.98 V with low passives; and ss, 70 C, 1.62 V with high passives.
      - ``doc/crossings.rst``, which lists what was not run
+   * - T9
+     - ff_hot, 30 Hz range, start-up. VTUNE's 0.46 mV band read at reltol
+       1e-3; the figure moved by milliseconds with the step or netlist.
+     - medium
+     - Start-up deck at reltol 1e-4 and 20 us steps.
+     - row startup_step

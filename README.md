@@ -30,7 +30,7 @@ aalwaveletfilter is a sixth-order gm-C filter for an implantable cardiac monitor
 
 ## Results
 
-The figures of a whole sign-off are written by `make results` into `doc/results.rst` from signoff's `spec/values.csv`; the committed table is from the second cut (clean-clone run of commit 837e9b3) and is written again once start-up meets its row at every corner, while the prose figures of `doc/datasheet.rst` are from the clean-clone run of commit bf0796c. Every whole-filter bench simulates the replica cell and the replica bias from their extracted layout (capacitance only) and the rest from the schematic with estimated wire loads. On a clean clone of commit bf0796c, `.ci/run` gave the drawn core SIGNOFF PASS; in the whole-filter configuration the spec check failed on start-up from 0 V, 50.42 ms at ff_hot against 50 ms (rows startup and startup_supply), which were not yet in `signoff/pending`, beside regulation_stability (out of reach) and fc_ratio_mismatch (1.665 % against 1.3 %), which were. That run was stopped in its last stage, the fault cases, so it printed no verdict; it had taken 56.3 minutes and 218.7 CPU minutes beside six `make power_up` runs. On a clean clone of commit 2d39711, which lists those rows in `signoff/pending`, `.ci/run` ended with the drawn core at SIGNOFF PASS and the filter at SIGNOFF OPEN in 56.1 minutes and 249.0 CPU minutes, over the budget of 30 minutes and 100 CPU minutes. `doc/crossings.rst` holds the runs at the crossings of the supply, temperature and process ranges, and `signoff/pending` says how much of `make power_up` has run.
+The figures of a whole sign-off are written by `make results` into `doc/results.rst` from signoff's `spec/values.csv`; the committed table is from the clean-clone run of commit 73017fe, and each figure in the prose of `doc/datasheet.rst` names its run. Every whole-filter bench simulates the replica cell and the replica bias from their extracted layout (capacitance only) and the rest from the schematic with estimated wire loads. On that clean clone, `.ci/run` ended with the drawn core at SIGNOFF PASS and the filter at SIGNOFF OPEN in 53.9 minutes and 232.4 CPU minutes, over the budget of 30 minutes and 100 CPU minutes. The open rows are regulation_stability (out of reach) and fc_ratio_mismatch (1.665 % against 1.3 %), both in `signoff/pending`. Start-up after a 1 ns supply step from 0 V reads 33.05 to 44.14 ms at tt, ss_cold and ff_hot and at both supply ends, against 50 ms. `doc/crossings.rst` holds the runs at the crossings of the supply, temperature and process ranges, and `signoff/pending` says how much of `make power_up` has run.
 
 ![layout of the drawn core](doc/layout.png)
 
